@@ -1,0 +1,19 @@
+# Design failures
+
+Each entry names what failed, the run that showed it, its cause and the fix. Figures are from the schematic at the corner given.
+
+## CCOs did not start after the supply ramp
+
+The startup bench at tt showed both CCO outputs stuck low for the whole 25 us after a 2 us supply ramp. The centre-current gates of cco1 and cco2, and the CCO1-leg gate of the DAC, sit behind back-to-back diode filters with a pole far below 100 Hz. After the ramp each filtered gate lagged its diode by about a threshold and took milliseconds to settle, so the core had only its input current and the Schmitt pair stayed balanced. A PMOS switch across each filter now shorts it while rst_n is low, which gives the power-up bypass that the architecture asks for.
+
+## Power-up bypass stayed off at ss_cold
+
+With a plain pfet_01v8 as the bypass, cco2 still did not start at ss_cold: the switch's source sits at the diode's 0.75 V, which does not turn a cold pfet_01v8 on. An NMOS half added to make a transmission gate fixed the start but broke the trim at tt, where both CCOs ran at 6 to 7 MHz whatever the code (trim bench, three mismatch samples). The NMOS diffusion on the filtered gate joined it to the substrate, and the simulator's gmin across that junction, against the filter's near-zero conductance, pulled the gate halfway down. A real junction's leakage would do the same at 105 C. The bypass is now a single wide pfet_01v8_lvt with its well on the unfiltered side, so no junction on the filtered gate goes to the substrate. Both CCOs start at every corner within about 10 us, set by the 10 us reset of the startup bench.
+
+## Twisted rings miscounted CCO cycles
+
+In the first whole-converter runs at tt the seven-stage ring of phase2 advanced more often than CCO2 had cycles, and sometimes reached states that a twisted ring cannot reach (1101001 after 1000000). The differenced samples then read up to 7 where CCO2 gave 4 or 5 cycles, and the slip detector held over-range. A close look showed a stage changing state while its clock was steady, about 30 ns after the edge at which it should have changed, just as the next CCO edge began. Each stage's D input is the previous stage's output, which moves one clock-to-q after the common clock edge. With the kit cells' light internal nodes that left no hold margin, so a stage could be caught mid-change and stay undecided until the next disturbance. Looser simulator tolerances (reltol 2e-3, xtrtol 3, device bypass) made it far worse, and even the defaults showed 7 wrong advances in 65 CCO2 cycles. A heavier load on the ring outputs cut it to 1. Each ring stage now takes its D through a kit delay gate (dlygate4sd1_1), in phase1 and phase2. The converter decks run with ngspice's default tolerances and KLU only.
+
+## Loop would not lock with the trims at code 16
+
+A DC run at tt with both trims at 16 slipped continuously. At code 16 both CCOs sit above 16.384 MHz by design. The first integrator must then hold 9.6 e1 + 3.1 e2 of offset on top of the quantization error, and together with the ring fault above it crossed the XOR's range. The loop bench uses the trim codes that the trim bench finds at tt instead.
