@@ -22,7 +22,9 @@ xlogic vdd 0 clk rst_n cal_start cco1_clk s0 s1 s2 s3 s4 s5 s6 rs0 rs1 en0 en1 e
 + code0 code1 code2 overrange cal_done logic
 
 .options interp
-.tran 1n {t_stop}
+* at most 0.2 ns a step: the kit flip-flops clocked by the CCOs resolve wrongly
+* when a step jumps across their latch handover (doc/failures.md)
+.tran 0.2n {t_stop} 0 0.2n
 
 .control
 save v(code0) v(code1) v(code2) v(overrange) v(clk) v(xcore.cpl) v(inp) v(inn)

@@ -1,4 +1,4 @@
-.include ../circuits/adc_core.spice
+* adc_core and the kit cells that it uses come with the netlist that signoff writes
 .include ../rtl/logic.spice
 
 .param fclk=4.096meg

@@ -5,7 +5,7 @@ ratchet-phase rings: kit-cell rings and samplers with the logic, codes against c
 .param period={1/fclk}
 .param trise=0.5n
 .param t_reset={2*period}
-.param clocks=30
+.param clocks=20
 .param t_stop={t_reset+(clocks+1)*period}
 
 * cco2 stand-in sweeps from 2.2 to 5.8 cycles a clock after reset

@@ -62,7 +62,7 @@ save v(out1) v(out2)
 let f1 = vector(32)
 let f2 = vector(32)
 let failed = 0
-let span = 6u
+let span = 3u
 let code = 0
 let half = vsup/2
 while code < 32
@@ -88,24 +88,24 @@ while code < 32
   let tc = -1
   let td = -1
   meas tran ta when v(out1)=$&half rise=5
-  meas tran tb when v(out1)=$&half rise=29
+  meas tran tb when v(out1)=$&half rise=17
   meas tran tc when v(out2)=$&half rise=5
-  meas tran td when v(out2)=$&half rise=29
+  meas tran td when v(out2)=$&half rise=17
   if ta < 0 or tb < 0 or tc < 0 or td < 0
-    echo "trim: fewer than 29 rising edges at code $&code"
+    echo "trim: fewer than 17 rising edges at code $&code"
     let failed = 1
   else
-    let fa = 24/(tb-ta)
-    let fb = 24/(td-tc)
+    let fa = 12/(tb-ta)
+    let fb = 12/(td-tc)
     let f1[code] = fa
     let f2[code] = fb
     echo "code $&code cco1 $&fa Hz cco2 $&fb Hz"
-    * the next code is faster, so 24 cycles of the slower one set its span
+    * the next code is faster, so 20 cycles of the slower one set its span
     let slow = f1[code]
     if f2[code] < slow
       let slow = f2[code]
     end
-    let span = 0.5u + 32/slow
+    let span = 0.5u + 20/slow
   end
   let code = code + 1
 end

@@ -4,11 +4,8 @@
 xclock cco1 vss vss vdd vdd cco1_b sky130_fd_sc_hd__clkbuf_1
 
 * twisted ring, divide by four, states 00 01 11 10 from reset
-* each stage takes its d through a delay gate, for hold margin as in phase2
-xdelay0 ring1_n vss vss vdd vdd next0 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay1 ring0 vss vss vdd vdd next1 sky130_fd_sc_hd__dlygate4sd1_1
-xring0 cco1_b next0 rst_n vss vss vdd vdd ring0 sky130_fd_sc_hd__dfrtp_1
-xring1 cco1_b next1 rst_n vss vss vdd vdd ring1 ring1_n sky130_fd_sc_hd__dfrbp_1
+xring0 cco1_b ring1_n rst_n vss vss vdd vdd ring0 sky130_fd_sc_hd__dfrtp_1
+xring1 cco1_b ring0 rst_n vss vss vdd vdd ring1 ring1_n sky130_fd_sc_hd__dfrbp_1
 
 * phase detector, and clk in its place during calibration (coupling at half)
 xdetect ring0 clk vss vss vdd vdd detect sky130_fd_sc_hd__xor2_1

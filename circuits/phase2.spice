@@ -4,23 +4,13 @@
 xclock cco2 vss vss vdd vdd cco2_b sky130_fd_sc_hd__clkbuf_2
 
 * seven-stage twisted ring, modulo 14, one bit moves per cco2 cycle
-* each stage takes its d through a delay gate: with the bare clock-to-q of the
-* previous stage the kit flip-flop's hold margin is gone, and a stage caught
-* mid-change was seen to resolve tens of ns later
-xdelay0 ring6_n vss vss vdd vdd next0 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay1 ring0 vss vss vdd vdd next1 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay2 ring1 vss vss vdd vdd next2 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay3 ring2 vss vss vdd vdd next3 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay4 ring3 vss vss vdd vdd next4 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay5 ring4 vss vss vdd vdd next5 sky130_fd_sc_hd__dlygate4sd1_1
-xdelay6 ring5 vss vss vdd vdd next6 sky130_fd_sc_hd__dlygate4sd1_1
-xring0 cco2_b next0 rst_n vss vss vdd vdd ring0 sky130_fd_sc_hd__dfrtp_1
-xring1 cco2_b next1 rst_n vss vss vdd vdd ring1 sky130_fd_sc_hd__dfrtp_1
-xring2 cco2_b next2 rst_n vss vss vdd vdd ring2 sky130_fd_sc_hd__dfrtp_1
-xring3 cco2_b next3 rst_n vss vss vdd vdd ring3 sky130_fd_sc_hd__dfrtp_1
-xring4 cco2_b next4 rst_n vss vss vdd vdd ring4 sky130_fd_sc_hd__dfrtp_1
-xring5 cco2_b next5 rst_n vss vss vdd vdd ring5 sky130_fd_sc_hd__dfrtp_1
-xring6 cco2_b next6 rst_n vss vss vdd vdd ring6 ring6_n sky130_fd_sc_hd__dfrbp_1
+xring0 cco2_b ring6_n rst_n vss vss vdd vdd ring0 sky130_fd_sc_hd__dfrtp_1
+xring1 cco2_b ring0 rst_n vss vss vdd vdd ring1 sky130_fd_sc_hd__dfrtp_1
+xring2 cco2_b ring1 rst_n vss vss vdd vdd ring2 sky130_fd_sc_hd__dfrtp_1
+xring3 cco2_b ring2 rst_n vss vss vdd vdd ring3 sky130_fd_sc_hd__dfrtp_1
+xring4 cco2_b ring3 rst_n vss vss vdd vdd ring4 sky130_fd_sc_hd__dfrtp_1
+xring5 cco2_b ring4 rst_n vss vss vdd vdd ring5 sky130_fd_sc_hd__dfrtp_1
+xring6 cco2_b ring5 rst_n vss vss vdd vdd ring6 ring6_n sky130_fd_sc_hd__dfrbp_1
 
 * samplers
 * Only the bit in motion can go metastable, and either way it resolves to a

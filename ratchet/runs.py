@@ -33,7 +33,8 @@ def calibration_run(folder, header, netlist, vdd, start_phase=0.0, name="calibra
     folder = Path(folder) / name
     folder.mkdir(exist_ok=True)
     body = with_params(spice.inline(BENCHES / "calibrate_run.sp"), start_phase=start_phase)
-    spice.run(name, body, folder, header, netlist)
+    # about 300 clocks at up to 60 s of CPU each
+    spice.run(name, body, folder, header, netlist, minutes=480)
     names = ["time", "v(clk)", "v(cal_start)", "v(cal_done)", "i(vsupply)"]
     names += [f"v(t{cco}_{bit})" for cco in (1, 2) for bit in range(5)]
     return summarize_calibration(measure.read_columns(folder / "calibrate_wave.txt", names), vdd)
@@ -87,7 +88,8 @@ def dc_point(folder, header, netlist, trim1, trim2, volts, name):
     folder = Path(folder) / name
     folder.mkdir(exist_ok=True)
     body = with_params(spice.inline(BENCHES / "dc_point.sp"), trim1=trim1, trim2=trim2, vd=volts)
-    spice.run(name, body, folder, header, netlist)
+    # 140 clocks at up to 60 s of CPU each
+    spice.run(name, body, folder, header, netlist, minutes=240)
     columns = measure.read_columns(folder / "loop_wave.txt", COLUMNS)
     found = codes.summarize(columns, (volts,))[volts]
     found["seconds_per_clock"] = codes.analysis_seconds(folder / f"{name}.log") / ((columns["time"][-1] - columns["time"][0]) * CLOCK)

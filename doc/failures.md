@@ -12,7 +12,11 @@ With a plain pfet_01v8 as the bypass, cco2 still did not start at ss_cold: the s
 
 ## Twisted rings miscounted CCO cycles
 
-In the first whole-converter runs at tt the seven-stage ring of phase2 advanced more often than CCO2 had cycles, and sometimes reached states that a twisted ring cannot reach (1101001 after 1000000). The differenced samples then read up to 7 where CCO2 gave 4 or 5 cycles, and the slip detector held over-range. A close look showed a stage changing state while its clock was steady, about 30 ns after the edge at which it should have changed, just as the next CCO edge began. Each stage's D input is the previous stage's output, which moves one clock-to-q after the common clock edge. With the kit cells' light internal nodes that left no hold margin, so a stage could be caught mid-change and stay undecided until the next disturbance. Looser simulator tolerances (reltol 2e-3, xtrtol 3, device bypass) made it far worse, and even the defaults showed 7 wrong advances in 65 CCO2 cycles. A heavier load on the ring outputs cut it to 1. Each ring stage now takes its D through a kit delay gate (dlygate4sd1_1), in phase1 and phase2. The converter decks run with ngspice's default tolerances and KLU only.
+In the first whole-converter runs at tt the seven-stage ring of phase2 advanced more often than CCO2 had cycles, and sometimes reached states that a twisted ring cannot reach (1101001 after 1000000). The differenced samples then read up to 7 where CCO2 gave 4 or 5 cycles, and the slip detector held over-range. The rings bench, whose stand-in clocks are XSPICE sources, showed no error.
+
+A short deck of the bias, CCO2 and phase2 alone (4 uA into CCO2, tt) found the cause in the simulation, not the circuit. With ngspice's own step control the ring made 20 to 40 stage changes for 10 CCO2 cycles, and stages also changed at the falling clock edge; the slave node of a stage was seen to flip in one step while its clock was steady. The kit's flip-flop netlists carry no junction capacitance, so their internal nodes move in tens of ps, and the steps that the CCO's slow ramps allow (0.2 to 2 ns) jump across the handover of the master and slave latches. An XSPICE clock sets a breakpoint at each edge, which is why the rings bench was right; a CCO's edge sets none. Tighter tolerances did not cure it (reltol 1e-4, trtol 1, chgtol 1e-16, Gear integration, trapezoid damping all still miscounted); a step limit did. With at most 0.2 ns a step, the same deck made exactly one single-bit change for each CCO2 edge at tt (18 of 18) and at ss_cold (13 of 13), with no change between edges.
+
+Every deck in which a CCO clocks kit flip-flops now limits the step to 0.2 ns. Kit delay gates in the ring's D paths, tried first for hold margin, changed nothing and were taken out again. A heavier ring load, also tried, only moved the errors.
 
 ## Loop would not lock with the trims at code 16
 
