@@ -56,6 +56,10 @@ cw_out2 out2 0 15f
 .ic v(xcco1.d1)=1.0 v(xcco2.d1)=1.0
 .csparam vsup={vdd}
 
+* klu takes the time of each transient from about 450 to 250 s a run at tt, with the
+* same figures within the spread of the mismatch samples
+.options klu
+
 .control
 set num_threads=1
 save v(out1) v(out2)

@@ -69,12 +69,12 @@ First review
      - The transistor loop costs 2 to 4 s of CPU a clock, which puts CI over 30 minutes.
      - serious
      - Seconds per clock measured first; calibration and each DC point run as separate processes.
-     - measured: 25 s of CPU a clock for the whole converter alone, up to 60 s with other runs on the machine, so the whole-converter benches moved outside CI; CPU time of each bench is in the README
+     - measured: with the 0.2 ns step limit that the kit flip-flops need (doc/failures.md), one clock of the whole converter costs about 53 s of CPU at tt (loop run of 38 clocks), so the whole-converter benches are outside CI; the rings bench prints seconds_per_clock for the rings and logic, and the CPU time of each bench is in the README
    * - 12
      - Bridges default to a 1.0 V high level and pass mid-rail as unknown.
      - minor
      - Bridge levels and thresholds follow each corner's supply.
-     - rings bench, row quantizer_code at every corner; calibrate at ff_hot
+     - rings bench, row quantizer_code at every corner, with bridge levels from each corner's supply; the calibrate bench at ff_hot is outside CI and has not been run
    * - 13
      - A voltage coefficient was claimed for res_high_po.
      - not confirmed

@@ -14,7 +14,41 @@ iref ─►[bias]─► gm, cco1, cco2, dac      trim1 ─► cco1     trim2 ─
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn yet) and names the bench that made it. The command is `signoff run signoff/adc.toml` unless another is given. A blank corner was not run. The limits are the specification's.
 
-RESULTS_TABLE
+Block and quantizer rows, from `signoff run signoff/adc.toml` of 2026-12-20 on the schematic (the run behind `make test`); trim figures are the worst of three mismatch samples:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
+|---|---|---|---|---|---|---|
+| cco_startup, both CCOs at full swing after ramp and reset | at most 20 us | 10.25 | 10.27 | 10.22 | met | startup |
+| quantizer_code, ring codes against counted CCO2 cycles | 0 codes | 0 | 0 | 0 | met | rings |
+| logic_bench, logic testbench failures | 0 | 0 | | | met | logic (Icarus) |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic (Icarus) |
+| trim_range, reach each way from code 16 | at least 40% | 28.3 | 25.6 | 30.3 | not met | trim |
+| trim_step, largest step between codes | at most 2.5% | 4.69 | 6.73 | 2.89 | not met | trim |
+| cco1_linearity, CCO1 over ±50% of its input range | at most 2.5% span | 0.72 | 4.18 | 0.79 | not met | cco_sweep |
+| gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 38.7 | 36.0 | 40.9 | not met | gm_noise (.noise) |
+| gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 63.2 | 55.0 | 41.7 | not met | gm_dc |
+| gm_distortion (project), HD3 at -3 dBFS | at most -80 dB | -56.8 | -87.8 | -49.1 | not met | gm_hd3 |
+| cco1_noise_factor (project), k_n at the CCO1 node | at most 10 per V | 31.2 | 39.9 | 27.9 | not met | cco1_noise (.noise) |
+
+![CCO trim curves at the three corners](doc/plots/trim_curves.png)
+
+The trim curves above (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. At ss_cold cco2 tops out at 15.3 MHz, below the 16.384 MHz target; at ff_hot both CCOs start at the target at code 0.
+
+Figures printed beside the rows: gm out1 -4.85 / -4.64 / -5.09 uS and out2 +2.63 / +2.52 / +2.76 uS (gm_dc, tt / ss_cold / ff_hot); Schmitt-pair threshold jitter 36.5 / 32.1 / 45.6 ps rms a CCO1 period (cco1_noise, .noise at the switching point).
+
+Whole-converter rows, transistor level with the logic in Icarus through d_cosim. Their benches are in benches/converter.toml and run outside CI, because each clock costs about 53 s of CPU (see below):
+
+| Row | Limit | Figure | Status | Run |
+|---|---|---|---|---|
+| loop_typical, slope of the sinc2 mean code from -0.5 to +0.5 FS | ±5% | LOOP_FIGURE | LOOP_STATUS | LOOP_RUN |
+| loop_corners, dc_linearity, dc_offset | | | not run | `make dc_transfer CORNER=...` |
+| cco1_calibrated, cco2_calibrated, calibration_time, power | | | not run | `make calibrate CORNER=...` |
+| model_agreement, sndr, loop_stability | | | not built | the real-number model |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | | | not built | the logic's OpenROAD flow |
+
+CPU time of each bench in `make test`, from the same run (single-threaded ngspice, seconds a run, with seven runs sharing eight cores):
+
+CPU_TABLE
 
 The verdict of `signoff run signoff/adc.toml` is SIGNOFF OPEN: every failing item is listed, with its reason, in signoff/pending. Only SIGNOFF PASS is signed off.
 
@@ -37,7 +71,7 @@ The samplers take the rings on the rising edge of clk, and the logic acts on the
 
 Calibration, started by a rising edge on cal_start, shorts the gm inputs, holds two DAC units on and the coupling at half, and finds both trims at once by binary search. Each of the five steps counts both CCOs over 32 clocks and keeps its bit while the count is 129 or less. cal_done rises 193 clocks after the start in the logic testbench.
 
-A few choices depart from the plan. CCO1 and CCO2 are two cells (cco1, cco2) of one design, because their core currents differ (20 and 6 uA) and only CCO1 will be drawn. The coupling leg sits in the DAC with the units it matches. The whole-converter benches (loop, calibrate, dc_transfer) run each DC point and each calibration as its own ngspice process, because one clock of the whole converter costs 25 to 60 s of CPU.
+A few choices depart from the plan. CCO1 and CCO2 are two cells (cco1, cco2) of one design, because their core currents differ (20 and 6 uA) and only CCO1 will be drawn. The coupling leg sits in the DAC with the units it matches. The whole-converter benches (loop, calibrate, dc_transfer) run each DC point and each calibration as its own ngspice process, because one clock of the whole converter costs about 53 s of CPU. Every deck in which a CCO clocks kit flip-flops limits the step to 0.2 ns: the kit netlists carry no junction capacitance, and larger steps jump across the handover of their latches (doc/failures.md).
 
 ## Layout of the repository
 
