@@ -29,7 +29,7 @@ First review
      - Without feedforward the first integrator peaks at 4.1 a and leaves the XOR's ±1 cycle at ss_cold.
      - blocking
      - Input feedforward into CCO2 (gm out2), a = 0.3, peak budget 0.8 cycle.
-     - the loop bench (outside CI) prints duty_min, duty_max and integrator_peak_cycles, and has not yet run to the end; row loop_stability on the model is pending
+     - the loop bench (outside CI) prints duty_min, duty_max and integrator_peak_cycles. Its run at tt gave XOR duty 0.32 to 0.44 at -0.25 V and 0.56 to 0.66 at 0 V, but 0.01 to 0.995 with over-range at +0.25 V, so the first integrator still overruns at +0.5 FS (doc/failures.md, pending loop_typical); row loop_stability on the model is pending
    * - 4
      - Trim restores frequency but not K, so g and c would move with CCO2's gain.
      - serious
@@ -117,7 +117,7 @@ Second review
      - Full scale plus centre and gain errors can exceed the DAC range, so a +0.5 V input slips.
      - still open
      - The DAC range must cover full scale with the worst gain and centre errors, shown by ±0.5 V DC points at every corner.
-     - pending row review2_full_scale
+     - pending row review2_full_scale; the loop run at tt already slips at +0.25 V, whose cause is not yet separated from this case and case 1
    * - 6
      - The feedforward must have the opposite sign to the CCO1 signal.
      - fixed

@@ -18,12 +18,12 @@ Block and quantizer rows, from `signoff run signoff/adc.toml` of 2026-12-20 on t
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
 |---|---|---|---|---|---|---|
-| cco_startup, both CCOs at full swing after ramp and reset | at most 20 us | 10.25 | 10.27 | 10.22 | met | startup |
+| cco_startup, both CCOs at full swing after ramp and reset | at most 20 us | 10.25 | 10.27 | 10.20 | met | startup |
 | quantizer_code, ring codes against counted CCO2 cycles | 0 codes | 0 | 0 | 0 | met | rings |
 | logic_bench, logic testbench failures | 0 | 0 | | | met | logic (Icarus) |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic (Icarus) |
-| trim_range, reach each way from code 16 | at least 40% | 28.3 | 25.6 | 30.3 | not met | trim |
-| trim_step, largest step between codes | at most 2.5% | 4.69 | 6.73 | 2.89 | not met | trim |
+| trim_range, reach each way from code 16 | at least 40% | 28.2 | 25.6 | 30.2 | not met | trim |
+| trim_step, largest step between codes | at most 2.5% | 4.69 | 6.72 | 2.90 | not met | trim |
 | cco1_linearity, CCO1 over ±50% of its input range | at most 2.5% span | 0.72 | 4.18 | 0.79 | not met | cco_sweep |
 | gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 38.7 | 36.0 | 40.9 | not met | gm_noise (.noise) |
 | gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 63.2 | 55.0 | 41.7 | not met | gm_dc |
@@ -40,15 +40,28 @@ Whole-converter rows, transistor level with the logic in Icarus through d_cosim.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| loop_typical, slope of the sinc2 mean code from -0.5 to +0.5 FS | ±5% | LOOP_FIGURE | LOOP_STATUS | LOOP_RUN |
+| loop_typical, slope of the sinc2 mean code from -0.5 to +0.5 FS | ±5% | sinc2 means 3.323 / 4.164 / 5.570 at -0.25 / 0 / +0.25 V (ideal 3.2 / 4 / 4.8); at +0.25 V 81 of 96 clocks in over-range | not met: the first integrator overruns at +0.5 FS, and the -0.25 V run printed a d_cosim error | `make loop`, tt, schematic, 2026-12-20, 49 to 51 s of CPU a clock |
 | loop_corners, dc_linearity, dc_offset | | | not run | `make dc_transfer CORNER=...` |
 | cco1_calibrated, cco2_calibrated, calibration_time, power | | | not run | `make calibrate CORNER=...` |
 | model_agreement, sndr, loop_stability | | | not built | the real-number model |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | not built | the logic's OpenROAD flow |
 
-CPU time of each bench in `make test`, from the same run (single-threaded ngspice, seconds a run, with seven runs sharing eight cores):
+Time of each bench in `make test`, from the same run (single-threaded ngspice, wall seconds of each run; eight CI runs and three loop runs shared eight cores, so a run's CPU time is up to about a third less):
 
-CPU_TABLE
+| Bench | Runs | Seconds a run | Rows |
+|---|---|---|---|
+| trim | 9: three corners, three mismatch samples | 300 to 510 | trim_range, trim_step |
+| startup | 3 corners | 260 to 660 | cco_startup |
+| rings | 3 corners | 350 to 370 (about 17 s a clock) | quantizer_code |
+| cco_sweep | 3 corners, 6 to 7 ngspice runs each | 220 to 260 | cco1_linearity |
+| cco1_noise | 3 corners | 150 to 190 | cco1_noise_factor |
+| gm_hd3 | 3 corners | 55 to 65 | gm_distortion |
+| gm_dc | 3 corners | 30 to 40 | gm_headroom |
+| gm_noise | 3 corners | 1 to 2 | gm_noise |
+| logic | 1 (Icarus) | 1 | logic_bench, logic_reset |
+| fault ring_without_twist | the rings bench at 3 corners on a patched copy | about 320 for the three | quantizer_code must fail |
+
+The whole `bash .ci/run` took 24 min 7 s of wall time and 110 min of CPU on eight cores, with three loop runs sharing the machine; the spec check's runs took 1110 s of it and the fault 321 s. The loop bench, outside CI, costs about 53 s of CPU a clock at tt: its 140 clocks a DC point take about 2 CPU-hours, one process for each of its three points.
 
 The verdict of `signoff run signoff/adc.toml` is SIGNOFF OPEN: every failing item is listed, with its reason, in signoff/pending. Only SIGNOFF PASS is signed off.
 
