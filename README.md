@@ -36,7 +36,7 @@ The trim curves above (schematic, trim bench, first mismatch sample of each corn
 
 Figures printed beside the rows: gm out1 -4.85 / -4.64 / -5.09 uS and out2 +2.63 / +2.52 / +2.76 uS (gm_dc, tt / ss_cold / ff_hot); Schmitt-pair threshold jitter 36.5 / 32.1 / 45.6 ps rms a CCO1 period (cco1_noise, .noise at the switching point).
 
-Whole-converter rows, transistor level with the logic in Icarus through d_cosim. Their benches are in benches/converter.toml and run outside CI, because each clock costs about 53 s of CPU (see below):
+Whole-converter rows, transistor level with the logic in Icarus through d_cosim. Their benches are in benches/converter.toml and run outside CI, because each clock costs about 50 s of CPU (see below):
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
@@ -46,22 +46,22 @@ Whole-converter rows, transistor level with the logic in Icarus through d_cosim.
 | model_agreement, sndr, loop_stability | | | not built | the real-number model |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | not built | the logic's OpenROAD flow |
 
-Time of each bench in `make test`, from the same run (single-threaded ngspice, wall seconds of each run; eight CI runs and three loop runs shared eight cores, so a run's CPU time is up to about a third less):
+Time of each bench in `make test`, from the last CI reproduction of 2026-12-20 (fresh clone, empty HOME, nothing else running; single-threaded ngspice, eight runs on eight cores, so each run's wall seconds are its CPU seconds; its figures equal those in the tables above):
 
 | Bench | Runs | Seconds a run | Rows |
 |---|---|---|---|
-| trim | 9: three corners, three mismatch samples | 300 to 510 | trim_range, trim_step |
-| startup | 3 corners | 260 to 660 | cco_startup |
-| rings | 3 corners | 350 to 370 (about 17 s a clock) | quantizer_code |
-| cco_sweep | 3 corners, 6 to 7 ngspice runs each | 220 to 260 | cco1_linearity |
-| cco1_noise | 3 corners | 150 to 190 | cco1_noise_factor |
-| gm_hd3 | 3 corners | 55 to 65 | gm_distortion |
-| gm_dc | 3 corners | 30 to 40 | gm_headroom |
+| trim | 9: three corners, three mismatch samples | 230 to 330 | trim_range, trim_step |
+| startup | 3 corners | 190 to 490 | cco_startup |
+| rings | 3 corners | 300 to 320 (13 to 14 s a clock, as the bench prints) | quantizer_code |
+| cco_sweep | 3 corners, 6 to 7 ngspice runs each | 180 to 190 | cco1_linearity |
+| cco1_noise | 3 corners | 120 to 150 | cco1_noise_factor |
+| gm_hd3 | 3 corners | 36 to 40 | gm_distortion |
+| gm_dc | 3 corners | 31 to 37 | gm_headroom |
 | gm_noise | 3 corners | 1 to 2 | gm_noise |
 | logic | 1 (Icarus) | 1 | logic_bench, logic_reset |
-| fault ring_without_twist | the rings bench at 3 corners on a patched copy | about 320 for the three | quantizer_code must fail |
+| fault ring_without_twist | the rings bench at 3 corners on a patched copy | 289 for the three | quantizer_code must fail |
 
-The whole `bash .ci/run` took 24 min 7 s of wall time and 110 min of CPU on eight cores, with three loop runs sharing the machine; the spec check's runs took 1110 s of it and the fault 321 s. The loop bench, outside CI, costs about 53 s of CPU a clock at tt: its 140 clocks a DC point take about 2 CPU-hours, one process for each of its three points.
+The whole `bash .ci/run` took 19 min 12 s of wall time and 107 min of CPU on eight cores; the spec check's runs took 848 s of it and the fault 289 s. The loop bench, outside CI, costs 49 to 51 s of CPU a clock at tt: its 140 clocks a DC point take about 2 CPU-hours, one process for each of its three points.
 
 The verdict of `signoff run signoff/adc.toml` is SIGNOFF OPEN: every failing item is listed, with its reason, in signoff/pending. Only SIGNOFF PASS is signed off.
 
@@ -84,7 +84,7 @@ The samplers take the rings on the rising edge of clk, and the logic acts on the
 
 Calibration, started by a rising edge on cal_start, shorts the gm inputs, holds two DAC units on and the coupling at half, and finds both trims at once by binary search. Each of the five steps counts both CCOs over 32 clocks and keeps its bit while the count is 129 or less. cal_done rises 193 clocks after the start in the logic testbench.
 
-A few choices depart from the plan. CCO1 and CCO2 are two cells (cco1, cco2) of one design, because their core currents differ (20 and 6 uA) and only CCO1 will be drawn. The coupling leg sits in the DAC with the units it matches. The whole-converter benches (loop, calibrate, dc_transfer) run each DC point and each calibration as its own ngspice process, because one clock of the whole converter costs about 53 s of CPU. Every deck in which a CCO clocks kit flip-flops limits the step to 0.2 ns: the kit netlists carry no junction capacitance, and larger steps jump across the handover of their latches (doc/failures.md).
+A few choices depart from the plan. CCO1 and CCO2 are two cells (cco1, cco2) of one design, because their core currents differ (20 and 6 uA) and only CCO1 will be drawn. The coupling leg sits in the DAC with the units it matches. The whole-converter benches (loop, calibrate, dc_transfer) run each DC point and each calibration as its own ngspice process, because one clock of the whole converter costs about 50 s of CPU. Every deck in which a CCO clocks kit flip-flops limits the step to 0.2 ns: the kit netlists carry no junction capacitance, and larger steps jump across the handover of their latches (doc/failures.md).
 
 ## Layout of the repository
 
