@@ -47,7 +47,8 @@ cw_trk trk 0 10f
 cw_cco1_out cco1_out 0 10f
 cw_cco2_out cco2_out 0 15f
 
-* klu halves the run time at every corner; start times stay within 15 ns of the default solver's
+* klu for shorter runs (tt 477 s against 578 s before, at a similar load); start times
+* stay within 15 ns of the default solver's
 .options klu
 .tran 1n {t_stop}
 

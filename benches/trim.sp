@@ -56,8 +56,8 @@ cw_out2 out2 0 15f
 .ic v(xcco1.d1)=1.0 v(xcco2.d1)=1.0
 .csparam vsup={vdd}
 
-* klu takes the time of each transient from about 450 to 250 s a run at tt, with the
-* same figures within the spread of the mismatch samples
+* klu for shorter runs (253 s at tt against 400 to 520 s before, under other loads), with
+* the same figures within the spread of the mismatch samples
 .options klu
 
 .control

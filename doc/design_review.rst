@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work. The first review found the thirteen faults in the first table, and the plan was fixed before any block was sized. The second review, read from the fixed plan, raised the six cases in the second table. Each row names the bench, row or test that covers it, or says plainly that nothing covers it yet. The pending rows named here are in signoff/pending. Benches marked as outside CI are in benches/converter.toml and run with make.
+The plan was reviewed twice before circuit work. The first review found the thirteen faults in the first table, and the plan was fixed before any block was sized. The second review, read from the fixed plan, raised the six cases in the second table. Each row names the bench, row or test that covers it, or says plainly that nothing covers it yet. The pending rows named here are in signoff/pending. Benches marked as outside CI are in benches/converter.toml and run with make. Every figure here is from the schematic, in the bench or run named beside it.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
      - The transistor loop costs 2 to 4 s of CPU a clock, which puts CI over 30 minutes.
      - serious
      - Seconds per clock measured first; calibration and each DC point run as separate processes.
-     - measured: with the 0.2 ns step limit that the kit flip-flops need (doc/failures.md), one clock of the whole converter costs about 53 s of CPU at tt (loop run of 38 clocks), so the whole-converter benches are outside CI; the rings bench prints seconds_per_clock for the rings and logic, and the CPU time of each bench is in the README
+     - measured: with the 0.2 ns step limit that the kit flip-flops need (doc/failures.md), one clock of the whole converter costs about 53 s of CPU at tt (a loop run of 38 clocks on the schematic; the three 140-clock points of make loop took 49 to 51 s), so the whole-converter benches are outside CI; the rings bench prints seconds_per_clock for the rings and logic, and the CPU time of each bench is in the README
    * - 12
      - Bridges default to a 1.0 V high level and pass mid-rail as unknown.
      - minor
