@@ -1,23 +1,27 @@
 .PHONY: build rtl test loop calibrate dc_transfer clean
 
 CORNER ?= tt
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 build: rtl
 
-rtl: build/rtl/ratchet_logic.vvp
+rtl: build/rtl/ratchet_cosim.so
 
-build/rtl/ratchet_logic.vvp: rtl/ratchet_logic.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+# vlnggen names the library after its first .v argument and builds in the current folder
+build/rtl/ratchet_cosim.so: rtl/ratchet_cosim.v rtl/ratchet_logic.sv
+	rm -rf build/rtl
+	mkdir -p build/rtl
+	cd build/rtl && ngspice -b $(VLNGGEN) ../../rtl/ratchet_cosim.v ../../rtl/ratchet_logic.sv > vlnggen.log 2>&1
+	test -f $@ || { cat build/rtl/vlnggen.log; exit 1; }
 
 loop: rtl
-	signoff sim benches/converter.toml loop --corner tt --out build/loop
+	signoff sim signoff/adc.toml loop --corner tt --out build/loop
 
 calibrate: rtl
-	signoff sim benches/converter.toml calibrate --corner $(CORNER) --out build/calibrate-$(CORNER)
+	signoff sim signoff/adc.toml calibrate --corner $(CORNER) --out build/calibrate-$(CORNER)
 
 dc_transfer: rtl
-	signoff sim benches/converter.toml dc_transfer --corner $(CORNER) --out build/dc_transfer-$(CORNER)
+	signoff sim signoff/adc.toml dc_transfer --corner $(CORNER) --out build/dc_transfer-$(CORNER)
 
 test: rtl
 	python3 -m pytest -q tests
@@ -27,4 +31,4 @@ test: rtl
 	done
 
 clean:
-	rm -rf build
+	rm -rf build/rtl

@@ -1,13 +1,15 @@
-ratchet-phase cco1 core-current noise and schmitt threshold noise, estimated from .noise
+ratchet-phase cco1 core-current noise and schmitt threshold jitter, estimated from .noise
 
-* three copies of cco1 at code 16:
-* xn is fed by the bias block and two dac units, held still with its pair off and both
-*   source nodes tied to their mean voltage, so the tie sources carry the core current
-* xj is held at its switching point for the threshold noise
-* xt runs free and gives the ramp slope
-* ngspice devices are silent in a transient, so both figures are .noise estimates
+* xn is fed by the bias bank and the dac with two units on and its standing current, at code 16.
+*   its pair is held off and both source nodes are tied to a mean ramp voltage, so the tie
+*   sources carry the core current and .noise gives its in-band density
+* xf is held with one drain pulled up and off, which gives the noise current density at an off drain
+* xt runs free; its threshold jitter comes from a transient with those densities injected
+*   at its drains, against the same transient without them (ratchet.cco_noise reads both)
+* ngspice devices are silent in a transient, so both figures are estimates from .noise
 
-.param fclk=4.096meg
+.param ts=100p
+.param son=0 soff=0
 
 vsupply vdd 0 {vdd}
 
@@ -16,20 +18,19 @@ iref 0 iref_pin dc 1u ac 1
 rref iref_pin 0 1g
 rrefpin iref_pin iref 100
 
-* unused bias outputs and the cco2 side of the dac, held at their loop voltages
+* gm bias pins, held where the gm's diodes would hold them
 vgmn igmn 0 0.7
 vgmp igmp 0 1.1
-vicco2 icco2 0 0.7
-itrk trk 0 1u
-vout2 in2 0 0.7
 
-* two dac units on, the mean cco1 input
+* two dac units on, coupling off, bypasses released
 ven_hi en_src 0 {vdd}
 ren0 en_src en0 1k
 ren1 en_src en1 1k
 ren2 en2 0 1k
 ren3 en3 0 1k
 rcpl cpl 0 1k
+vbyp byp_src 0 {vdd}
+rbyp byp_src byp 1k
 
 * code 16
 vtrim_hi t_src 0 {vdd}
@@ -40,9 +41,10 @@ rt2 t2 0 1k
 rt3 t3 0 1k
 
 xbias vdd 0 iref icco1 icco2 igmn idac igmp bias
-xdac vdd 0 idac trk en0 en1 en2 en3 cpl vdd dac1 in2 dac
+xdac vdd 0 idac en0 en1 en2 en3 cpl byp dac1 dac2 dac
 vdac1 dac1 in1 0
-xn vdd 0 icco1 in1 t0 t1 t2 t3 t4 vdd outn cco1
+vdac2 dac2 0 0.7
+xn vdd 0 icco1 in1 t0 t1 t2 t3 t4 byp outn cco1
 cw_in1 in1 0 25f
 cw_icco1 icco1 0 15f
 cw_idac idac 0 15f
@@ -55,76 +57,90 @@ vhold_d2 xn.d2 0 0.9
 hsum1 sum1 0 vhold_s1 1
 hsum2 sum2 sum1 vhold_s2 1
 
-* xj and xt from bench sources at the same currents
-iib_j 0 ibj 1u
-iin_j 0 inj 3u
-xj vdd 0 ibj inj t0 t1 t2 t3 t4 vdd outj cco1
-* the timing capacitor's current during a ramp, taken from the on side
-icap_j xj.s1 0 10u
-vsw xj.s2 0 dc 0.5 ac 1
+* xf held with drain 2 near vdd and its clamp and pair device off
+iib_f 0 ibf 1u
+rib_f ibf 0 1g
+iin_f 0 inf 4u
+rin_f inf 0 1g
+xf vdd 0 ibf inf t0 t1 t2 t3 t4 byp outf cco1
+vf_d1 xf.d1 0 0.9
+vf_d2 xf.d2 0 {vdd-0.05}
+vf_s1 xf.s1 0 0.9
+vf_s2 xf.s2 0 0.9
+hf_off off 0 vf_d2 1
 
+* xt free, loaded by the phase block's first gate and its wire
 iib_t 0 ibt 1u
-iin_t 0 in_t 3u
-xt vdd 0 ibt in_t t0 t1 t2 t3 t4 vdd outt cco1
-xloadt outt 0 0 vdd vdd buft sky130_fd_sc_hd__clkbuf_1
+rib_t ibt 0 1g
+iin_t 0 int 4u
+rin_t int 0 1g
+xt vdd 0 ibt int t0 t1 t2 t3 t4 byp outt cco1
+xloadt vdd 0 outt ringt inv
 cw_outt outt 0 10f
+cw_int int 0 25f
+
+* drain noise: unit white sequences scaled by the density of the drain's present state
+vw1 w1 0 dc 0 trrandom(2 {ts} 0 1 0)
+vw2 w2 0 dc 0 trrandom(2 {ts} 0 1 0)
+bn1 vdd xt.d1 i = v(w1)*sqrt(({son}*(v(xt.d2) > v(xt.d1)) + {soff}*(v(xt.d1) >= v(xt.d2)))/(2*{ts}))
+bn2 vdd xt.d2 i = v(w2)*sqrt(({son}*(v(xt.d1) > v(xt.d2)) + {soff}*(v(xt.d2) >= v(xt.d1)))/(2*{ts}))
 
 * start the free copy off balance
 .ic v(xt.d1)=1.0
 
-* thermometer: the open-circuit noise of an ideal resistor is 4kTR
+* thermometer: the open-circuit noise of a resistor is 4kTR
 rtherm therm 0 1meg
-
-.csparam vsup={vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * plots change with every analysis, so results are kept in variables
 op
 let icore = -(i(vhold_s1) + i(vhold_s2))
 set core = "$&icore"
 let dac_out1_ua = 1e6*i(vdac1)
-let dac_out2_ua = 1e6*i(vout2)
-print dac_out1_ua dac_out2_ua
+let core_ua = 1e6*icore
+print dac_out1_ua core_ua
 
+* core current, 100 Hz to 16 kHz
 noise v(sum2) iref dec 20 100 16k
 let sn = onoise_total^2/(16k-100)
 set core_psd = "$&sn"
+* contributions at 3 kHz, where a 1/f density equals its mean over the band
+noise v(sum2) iref lin 1 3k 3k 1
+set filetype=ascii
+write contributions.raw
 noise v(therm) iref dec 20 100 16k
 let fourkt = onoise_total^2/(16k-100)/1meg
 set thermal = "$&fourkt"
 let kn_per_v = $core_psd/($thermal*$core)
-let core_ua = 1e6*$core
-print kn_per_v core_ua
+let fourkt_core = $thermal*$core
+print kn_per_v fourkt_core
 
-* switching point: the off side conducts 30 mV over its drain resistor
-dc vsw 1.3 0.2 -0.005
-let level = vsup - 0.03
-meas dc vth when v(xj.d2)=$&level fall=1
-let above = vth + 1m
-let below = vth - 1m
-meas dc dhi find v(xj.d2) at=$&above
-meas dc dlo find v(xj.d2) at=$&below
-let gain2 = ((dhi-dlo)/2m)^2
-set gain_sq = "$&gain2"
-set switch = "$&vth"
-alter vsw dc = $switch
-op
-noise v(xj.d2) vsw dec 10 1k 10g
-let vthr = sqrt(onoise_total^2/$gain_sq)
-set threshold = "$&vthr"
+* drain densities in the white part of the spectrum. the off drain adds the shot noise of its
+* pair device at the regeneration threshold, where that device's gm is the pull-up's 1/R and so
+* its current n UT/R (n = 1.3); the on drain carries the shot noise of the clamp and of the pair
+* device, each at about the core current
+noise v(off) iref lin 5 10meg 30meg
+let pullup_density = onoise_total^2/20meg
+let soff_density = 1.65*pullup_density
+let son_density = pullup_density + 2*2*1.602e-19*$core
+set soff_value = "$&soff_density"
+set son_value = "$&son_density"
+print pullup_density son_density soff_density
 
-* ramp slope of the free copy
-tran 0.5n 6u 0.5u
-let half = vsup/2
-meas tran ta when v(outt)=$&half rise=5
-meas tran tb when v(outt)=$&half rise=45
-meas tran smax max v(xt.s1) from=1u to=6u
-meas tran smin min v(xt.s1) from=1u to=6u
-let period = (tb-ta)/40
-let slope = (smax-smin)/(period/2)
-let jitter_ps = 1e12*sqrt(2)*$threshold/slope
-print jitter_ps
+* free copy, first without and then with the drain noise
+save v(xt.s1) v(xt.s2)
+tran 50p 5.5u 0.5u 50p
+let ramp = v(xt.s1)-v(xt.s2)
+wrdata quiet.txt ramp
+alterparam son = $son_value
+alterparam soff = $soff_value
+reset
+tran 50p 5.5u 0.5u 50p
+let ramp = v(xt.s1)-v(xt.s2)
+wrdata noisy.txt ramp
 .endc
 
 .end

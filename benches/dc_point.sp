@@ -3,9 +3,10 @@
 .param trim1=16
 .param trim2=16
 .param vd=0
+.param clocks=180
 .param period={1/fclk}
-.param t_run=2u
-.param t_stop={t_run+140*period}
+.param t_run=0.5u
+.param t_stop={t_run+clocks*period}
 
 vinp inp_src 0 {0.45+vd/2}
 vinn inn_src 0 {0.45-vd/2}
@@ -17,21 +18,17 @@ rstart start_src cal_start 1k
 
 .include trim_pins.sp
 
-xlogic vdd 0 clk rst_n cal_start cco1_clk s0 s1 s2 s3 s4 s5 s6 rs0 rs1 en0 en1 en2 en3 cal
+xlogic vdd 0 clk rst_n cal_start cco1_out cco2_out ring0 en0 en1 en2 en3 cal
 + idle1_0 idle1_1 idle1_2 idle1_3 idle1_4 idle2_0 idle2_1 idle2_2 idle2_3 idle2_4
-+ code0 code1 code2 overrange cal_done logic
++ code0 code1 code2 overrange cal_done bypass_n logic
 
-.options interp
-* at most 0.2 ns a step: the kit flip-flops clocked by the CCOs resolve wrongly
-* when a step jumps across their latch handover (doc/failures.md)
-.tran 0.2n {t_stop} 0 0.2n
+.tran {tstep} {t_stop} 0 {tstep}
 
 .control
-save v(code0) v(code1) v(code2) v(overrange) v(clk) v(xcore.cpl) v(inp) v(inn)
+save v(code0) v(code1) v(code2) v(overrange) v(clk) v(xcore.cpl) v(inp) v(inn) v(bypass_n)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-wrdata loop_wave.txt v(clk) v(code0) v(code1) v(code2) v(overrange) v(xcore.cpl) v(inp) v(inn)
-rusage time
+option numdgt=12
+wrdata loop_wave.txt v(clk) v(code0) v(code1) v(code2) v(overrange) v(xcore.cpl) v(inp) v(inn) v(bypass_n)
 .endc

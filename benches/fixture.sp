@@ -1,11 +1,15 @@
-* adc_core and the kit cells that it uses come with the netlist that signoff writes
+* the leaf cells come with the netlist that signoff writes, and the top level from here
+.include ../circuits/adc_core.spice
 .include ../rtl/logic.spice
 
 .param fclk=4.096meg
-
-* klu alone: looser tolerances or device bypass let the kit flip-flops resolve wrongly
-.options klu
 .param trise=0.5n
+.param tstep=0.5n
+
+* ngspice holds trtol at 1 whenever XSPICE devices are present; xtrtol gives it back
+* The step limit sets the error of each CCO switching instant: a CCO reads
+* 0.13% fast at 0.5 ns against a 0.25 ns run, 0.8% at 1 ns and 2.9% at 2 ns.
+.options klu xtrtol=7
 
 * supply through the pad
 * the converter decks start from the operating point, because a ramp drives the
@@ -29,6 +33,5 @@ rinn inn_src inn 1k
 cinp inp 0 2p
 cinn inn 0 2p
 
-xcore vdd 0 inp inn iref clk rst_n cal en0 en1 en2 en3
-+ t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4
-+ s0 s1 s2 s3 s4 s5 s6 rs0 rs1 cco1_clk adc_core
+xcore vdd 0 inp inn iref clk ring0 cal bypass_n en0 en1 en2 en3
++ t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 cco1_out cco2_out adc_core

@@ -18,19 +18,26 @@ vcal cal 0 0
 
 xgm vdd 0 igmp igmn inp inn cal out1 out2 gm
 
-* cco input replicas: diode-connected degenerated cascode carrying the mean current
-* the cco input mirror is not available yet, so this load is built here
+* cco input replicas
+* each is the diode-connected, degenerated input of its cco, carrying the mean of its dac
+* legs and standing current (4 ua into cco1, 4.5 ua into cco2) from long pmos copies of a
+* bench reference; vshift1 and vshift2 move the load nodes across their range
+iload load_ref 0 0.5u
+xlref load_ref load_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlmean1 load1 load_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xlmean2 load2 load_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
 vsense1 out1 load1 0
-imean1 vdd load1 3u
-xl1c load1 vcas load1_mid 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xl1m load1_mid load1 load1_src 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xl1r load1_src 0 0 sky130_fd_pr__res_high_po_0p35 l=40
+xl1a load1 load1 l1a 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl1b load1 load1 l1b 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1a l1a shift1 0 sky130_fd_pr__res_high_po_0p35 l=27
+xr1b l1b shift1 0 sky130_fd_pr__res_high_po_0p35 l=27
+vshift1 shift1 0 0
 vsense2 out2 load2 0
-imean2 vdd load2 2.5u
-xl2c load2 vcas load2_mid 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xl2m load2_mid load2 load2_src 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xl2r load2_src 0 0 sky130_fd_pr__res_high_po_0p35 l=40
-vcas vcas 0 1.1
+xl2a load2 load2 l2a 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl2b load2 load2 l2b 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr2a l2a shift2 0 sky130_fd_pr__res_high_po_0p35 l=36
+xr2b l2b shift2 0 sky130_fd_pr__res_high_po_0p35 l=36
+vshift2 shift2 0 0
 cload1 load1 0 50f
 cload2 load2 0 50f
 

@@ -1,111 +1,116 @@
-.subckt cco2 vdd vss ib in t0 t1 t2 t3 t4 rst_n icopy out
+.subckt cco2 vdd vss ib in t0 t1 t2 t3 t4 bypass_n out
 
-* centre-current reference
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 0.5 uA, 0.2 uA per um at l=20
+* centre reference
+xref ib ib rref vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40  $ 12.5 nA a unit; every centre leg is built of this unit
+xrref rref vss vss sky130_fd_pr__res_high_po_0p35 l=340.8  $ 0.17 V across it, as much as the sinks can spare at ss_cold
 
 * gate filter
-* back-to-back diodes give a pole far below 100 Hz, so ib noise is not multiplied
-* into the core. their well sits on ib so the filtered node sees no junction leak.
+* back-to-back diodes put the pole far below 100 Hz, so ib noise stays out of the core.
+* their well sits on ib so the filtered node sees no junction leak.
 xfa ng ng ib ib sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfb ib ib ng ib sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* power-up bypass, on while rst_n is low
-* lvt and wide, because at ss_cold a plain pfet sees only 0.75 V of gate drive here.
-* no nmos on the filtered node: its junction to the substrate would pull the gate down.
-xfbyp ng rst_n ib ib sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-up bypass, on while bypass_n is low
+xfbyp ng bypass_n ib ib sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt and wide: at ss_cold it sees only about 0.75 V of gate drive
 
-* centre sinks, fixed part
-xsfa s1 ng vss vss sky130_fd_pr__nfet_01v8 w=4.98 l=20 ad=1.444 as=1.444 pd=10.54 ps=10.54  $ about 0.97 uA each side
-xsfb s2 ng vss vss sky130_fd_pr__nfet_01v8 w=4.98 l=20 ad=1.444 as=1.444 pd=10.54 ps=10.54
+* signal mirror input
+xmin in in rmin vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=59  $ 59 units against 80 at code 16: the 1.36 gain makes up for the core's frequency offset
+xrmin rmin vss vss sky130_fd_pr__res_high_po_0p35 l=43.7  $ 0.2 V at 4.5 uA keeps in below 0.95 V at 8 uA
 
-* trim, binary, t4 the msb
-xt0a k0a ng vss vss sky130_fd_pr__nfet_01v8 w=0.61 l=20 ad=0.177 as=0.177 pd=1.8 ps=1.8  $ lsb on one side only, narrow bits widened for the narrow-width shift
-xt1a k1a ng vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xt1b k1b ng vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xt2a k2a ng vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2b k2b ng vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3a k3a ng vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt3b k3b ng vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt4a k4a ng vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-xt4b k4b ng vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-xw0a s1 t0 k0a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1a s1 t1 k1a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw1b s2 t1 k1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2a s1 t2 k2a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw2b s2 t2 k2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3a s1 t3 k3a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw3b s2 t3 k3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw4a s1 t4 k4a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw4b s2 t4 k4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cascodes
+* gates on the filtered node, because on ib they coupled the bias bank's noise into ng
+* through the sinks' gate-drain capacitance
+xka s1 ng k1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ keeps the centre arrays' junction capacitance off the timing nodes
+xkb s2 ng k2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* icopy, replica of the trimmed centre current
-xef icopy ng vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=20 ad=0.824 as=0.824 pd=6.26 ps=6.26  $ centre current over 3.5, 1.0 uA at code 16
-xe0a h0 ng g0a vss sky130_fd_pr__nfet_01v8 w=0.61 l=17.5 ad=0.177 as=0.177 pd=1.8 ps=1.8  $ four in series, the lsb copy is too small for one device
-xe0b g0a ng g0b vss sky130_fd_pr__nfet_01v8 w=0.61 l=17.5 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xe0c g0b ng g0c vss sky130_fd_pr__nfet_01v8 w=0.61 l=17.5 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xe0d g0c ng vss vss sky130_fd_pr__nfet_01v8 w=0.61 l=17.5 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xy0 icopy t0 h0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe1a h1 ng g1a vss sky130_fd_pr__nfet_01v8 w=0.6 l=17.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xe1b g1a ng vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=17.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xy1 icopy t1 h1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe2 h2 ng vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=20 ad=0.165 as=0.165 pd=1.72 ps=1.72
-xy2 icopy t2 h2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe3 h3 ng vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=20 ad=0.333 as=0.333 pd=2.88 ps=2.88
-xy3 icopy t3 h3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe4 h4 ng vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=20 ad=0.623 as=0.623 pd=4.88 ps=4.88
-xy4 icopy t4 h4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* fixed part
+* each array shares one degeneration resistor between its two sides
+xcfa k1 ng cf vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24  $ 24 units a side
+xcfb k2 ng cf vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+xrcf cf vss vss sky130_fd_pr__res_high_po_0p35 l=283.8
+xgfa s1 in mf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24  $ 24 units a side, straight onto the timing node, so its 0.2 V leaves room at ss_cold
+xgfb s2 in mf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+xrmf mf vss vss sky130_fd_pr__res_high_po_0p35 l=53.9
 
-* signal mirror, two units in, one to each side
-* the long pmos pedestal keeps the in node above 0.45 V at zero signal current
-xpp1 in vss pp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpp2 pp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmi1 in in ri1 vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same density as cco1 for the 0 to 6 uA range
-xmi2 in in ri2 vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmoa ma in roa vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmob mb in rob vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xri1 ri1 vss vss sky130_fd_pr__res_high_po_0p35 l=36
-xri2 ri2 vss vss sky130_fd_pr__res_high_po_0p35 l=36
-xroa roa vss vss sky130_fd_pr__res_high_po_0p35 l=36
-xrob rob vss vss sky130_fd_pr__res_high_po_0p35 l=36
-xmca s1 ib ma vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcb s2 ib mb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* trim bit 0
+xc0a k1 ng c0 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc0b k2 ng c0 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc0 c0 w0 vss sky130_fd_pr__res_high_po_0p35 l=6833.9
+xg0a s1 in m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg0b s2 in m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm0 m0 w0 vss sky130_fd_pr__res_high_po_0p35 l=1316.9
+xw0 w0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ at the foot of the resistors, so an open bit keeps its junctions on the timing node and the capacitance does not follow the code
+
+* trim bit 1
+xc1a k1 ng c1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xc1b k2 ng c1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xrc1 c1 w1 vss sky130_fd_pr__res_high_po_0p35 l=3416.4
+xg1a s1 in m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xg1b s2 in m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xrm1 m1 w1 vss sky130_fd_pr__res_high_po_0p35 l=657.9
+xw1 w1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+
+* trim bit 2
+xc2a k1 ng c2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xc2b k2 ng c2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xrc2 c2 w2 vss sky130_fd_pr__res_high_po_0p35 l=1707.7
+xg2a s1 in m2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xg2b s2 in m2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xrm2 m2 w2 vss sky130_fd_pr__res_high_po_0p35 l=328.5
+xw2 w2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
+
+* trim bit 3
+xc3a k1 ng c3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+xc3b k2 ng c3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+xrc3 c3 w3 vss sky130_fd_pr__res_high_po_0p35 l=853.4
+xg3a s1 in m3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+xg3b s2 in m3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+xrm3 m3 w3 vss sky130_fd_pr__res_high_po_0p35 l=163.7
+xw3 w3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
+
+* trim bit 4
+xc4a k1 ng c4 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xc4b k2 ng c4 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xrc4 c4 w4 vss sky130_fd_pr__res_high_po_0p35 l=426.2
+xg4a s1 in m4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xg4b s2 in m4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xrm4 m4 w4 vss sky130_fd_pr__res_high_po_0p35 l=81.4
+xw4 w4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
 
 * schmitt pair and timing capacitor
-xm1a d1 d2 s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ weak inversion
-xm1c d1 d2 s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1b d2 d1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1d d2 d1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcap1 s1 s2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55  $ two halves, bottom plates on opposite sides
-xcap2 s2 s1 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xpa d1 d2 s1 s1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ body on its own source in an isolated p-well: no body effect on the threshold at 0.5 to 1.3 V
+xpc d1 d2 s1 s1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb d2 d1 s2 s2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpd d2 d1 s2 s2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcap1 s1 s2 sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0  $ two halves, bottom plates on opposite sides
+xcap2 s2 s1 sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
 
 * clamps
-* nmos diodes from vdd in place of pmos diodes: half the corner spread of the
-* swing, and in stronger inversion than the pair so that the balanced state is
-* unstable at the highest core current.
-xk1a vdd vdd d1 vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xk1c vdd vdd d1 vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xk2a vdd vdd d2 vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xk2c vdd vdd d2 vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xr1 d1 vdd vss sky130_fd_pr__res_high_po_0p35 l=357  $ about 330 kohm
-xr2 d2 vdd vss sky130_fd_pr__res_high_po_0p35 l=357
+xca1 vdd vdd d1 d1 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ body on d1 in an isolated p-well; a narrower clamp widens the swing and costs headroom at ss_cold
+xcc1 vdd vdd d1 d1 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xca2 vdd vdd d2 d2 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcc2 vdd vdd d2 d2 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xr1 d1 vdd vss sky130_fd_pr__res_high_po_0p35 l=238  $ pulls the off drain to vdd; lower values take current from the clamp at the low codes of ff_hot
+xr2 d2 vdd vss sky130_fd_pr__res_high_po_0p35 l=238
 
 * output comparator
+xqt qt ib rqt vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40  $ on ib, not ng: its drain swings with the comparator and would kick the filtered gate
+xrqt rqt vss vss sky130_fd_pr__res_high_po_0p35 l=340.8
 xq1 qa d1 qt vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq2 qb d2 qt vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt qt ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1 uA tail
 xq3 qa qa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq4 qb qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq5 co qa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the tail, so co slews fast enough at 33 MHz, ff_hot
+xq5 co qa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq6 qm qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq7 qm qm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq8 co qm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* inverters, the first one long to limit crowbar current on slow edges
-xi1n o1 co vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output buffer
+xi1n o1 co vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit crowbar current on the slow comparator edge
 xi1p o1 co vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2n out o1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2p out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* wire loads, mim bottom plates included
+* wire loads
 cw1 s1 vss 3f
 cw2 s2 vss 3f
 cw3 d1 vss 3f
@@ -113,4 +118,5 @@ cw4 d2 vss 3f
 cw5 co vss 2f
 cw6 in vss 5f
 cw7 ng vss 5f
+
 .ends cco2

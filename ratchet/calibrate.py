@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from ratchet import measure, runs, spice
 from ratchet.measure import MeasureError
 
-# the second start phase at tt puts cal_start at another point of the CCO cycles
+# a second start phase puts cal_start at another point of the CCO cycles
 PHASES = {"tt": (0.0, 0.37)}
 
 
@@ -14,22 +14,25 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     phases = PHASES.get(os.environ.get("SIGNOFF_CORNER", ""), (0.0,))
 
+    def calibrate(item):
+        index, phase = item
+        found = runs.calibration_run(folder, header, netlist, vdd, phase, f"calibrate_run{index}")
+        found["centre"] = runs.centre_run(folder, header, netlist, found["trim1"], found["trim2"], f"centre_run{index}")
+        return found
+
     with ThreadPoolExecutor(len(phases)) as pool:
-        calibrations = list(pool.map(
-            lambda item: runs.calibration_run(folder, header, netlist, vdd, item[1], f"calibrate_run{item[0]}"), enumerate(phases)))
-        centres = list(pool.map(
-            lambda item: runs.centre_run(folder, header, netlist, item[1]["trim1"], item[1]["trim2"], f"centre_run{item[0]}"),
-            enumerate(calibrations)))
+        calibrations = list(pool.map(calibrate, enumerate(phases)))
 
     for cco in (1, 2):
-        measure.print_figure(f"cco{cco}_error_pct", max((runs.error_pct(centre[cco]) for centre in centres), key=abs))
+        measure.print_figure(f"cco{cco}_error_pct", max((runs.error_pct(found["centre"][cco]) for found in calibrations), key=abs))
     measure.print_figure("clocks", max(found["clocks"] for found in calibrations))
     measure.print_figure("power_uw", calibrations[0]["power_uw"])
     measure.print_figure("trim1_code", calibrations[0]["trim1"])
     measure.print_figure("trim2_code", calibrations[0]["trim2"])
-    for phase, found, centre in zip(phases, calibrations, centres):
+    measure.print_figure("seconds_per_clock", max(found["seconds_per_clock"] for found in calibrations))
+    for phase, found in zip(phases, calibrations):
         print(f"start phase {phase}: trims {found['trim1']} and {found['trim2']} after {found['clocks']} clocks, "
-              f"cco1 at {centre[1] / 1e6:.4f} MHz, cco2 at {centre[2] / 1e6:.4f} MHz")
+              f"cco1 at {found['centre'][1] / 1e6:.4f} MHz, cco2 at {found['centre'][2] / 1e6:.4f} MHz")
 
 
 if __name__ == "__main__":

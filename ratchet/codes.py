@@ -1,6 +1,3 @@
-import re
-from pathlib import Path
-
 import numpy as np
 
 from ratchet import measure
@@ -55,17 +52,18 @@ def xor_duty(columns, edges, threshold):
     return np.diff(on) / np.diff(edges)
 
 
-def analysis_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
-    if not found:
-        raise MeasureError(f"{log} reports no analysis time")
-    return float(found[-1])
+def summarize(columns, levels, release=None):
+    """Per input level: sinc2 mean of its last codes, over-range clocks and XOR duty range.
 
-
-def summarize(columns, levels):
-    """Per input level: sinc2 mean of its last codes, over-range clocks and XOR duty range."""
+    With release, the time at which the bias bypass opened, each window must start SETTLE clocks after it.
+    """
     samples = clock_samples(columns)
     windows = level_windows(samples["input"], levels=levels)
+    if release is not None:
+        period = np.median(np.diff(samples["edges"]))
+        for level, (first, _) in windows.items():
+            if samples["edges"][first] < release + SETTLE * period:
+                raise MeasureError(f"the codes at {level:+.3f} V start before {SETTLE} clocks after the bypass opened")
     duty = xor_duty(columns, samples["edges"], 0.5 * np.max(columns["v(clk)"]))
     found = {}
     for level, (first, last) in windows.items():

@@ -1,4 +1,3 @@
-import os
 import sys
 
 from ratchet import loop, measure, runs, spice
@@ -7,10 +6,12 @@ from ratchet.measure import MeasureError
 
 def main():
     header, netlist, folder = spice.signoff_files()
-    trims = runs.calibration_run(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]))
-    measure.print_figure("trim1_code", trims["trim1"])
-    measure.print_figure("trim2_code", trims["trim2"])
-    loop.convert(loop.LEVELS, trims, "dc_point")
+    found = runs.trim_search(folder, header, netlist)
+    measure.print_figure("trim1_code", found["trim1"])
+    measure.print_figure("trim2_code", found["trim2"])
+    for cco in (1, 2):
+        measure.print_figure(f"cco{cco}_error_pct", runs.error_pct(found["centre"][cco]))
+    loop.convert(loop.LEVELS, found, "dc_point")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 TONE = 0.354
 FIT_RANGE = 0.4
 ORDER = 5
-TABLE = "gm_hd3.txt"
+TABLES = {"nominal": "gm_hd3.txt", "low": "gm_hd3_low.txt", "high": "gm_hd3_high.txt"}
 
 
 def load(path):
@@ -35,13 +35,21 @@ def hd3_db(vin, current, amplitude=TONE):
 
 def main():
     try:
-        vin, out1, out2 = load(Path(os.environ["SIGNOFF_DIR"]) / TABLE)
-        first, second = hd3_db(vin, out1), hd3_db(vin, out2)
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        figures = {}
+        for level, name in TABLES.items():
+            vin, out1, out2 = load(folder / name)
+            figures[level] = hd3_db(vin, out1), hd3_db(vin, out2)
     except (KeyError, OSError, ValueError) as error:
         print(f"gm_hd3: {error}", file=sys.stderr)
         return 1
-    print(f"hd3_db = {first:.2f}")
-    print(f"hd3_out2_db = {second:.2f}")
+
+    # the row takes the worst load level, because the cco can put its input anywhere in the range
+    print(f"hd3_db = {max(first for first, _ in figures.values()):.2f}")
+    print(f"hd3_out2_db = {max(second for _, second in figures.values()):.2f}")
+    for level, (first, second) in figures.items():
+        print(f"hd3_{level}_db = {first:.2f}")
+        print(f"hd3_out2_{level}_db = {second:.2f}")
     return 0
 
 

@@ -3,15 +3,17 @@ from pathlib import Path
 
 import numpy as np
 
-from ratchet import codes, measure, spice
+from ratchet import codes, measure, spice, trims
 from ratchet.measure import MeasureError
 
 BENCHES = spice.ROOT / "benches"
 CLOCK = 4.096e6
 TARGET = 16.384e6
+RESET_CLOCKS = 2
 POWER_FROM = 4
 POWER_CLOCKS = 64
-COLUMNS = ["time", "v(clk)", "v(xcore.cpl)", "v(inp)", "v(inn)", "v(overrange)", *codes.BITS]
+CALIBRATION_CLOCKS = 200
+COLUMNS = ["time", "v(clk)", "v(xcore.cpl)", "v(inp)", "v(inn)", "v(overrange)", "v(bypass_n)", *codes.BITS]
 
 
 def with_params(text, **values):
@@ -23,21 +25,52 @@ def with_params(text, **values):
     return text
 
 
+def release_time(columns, threshold):
+    """When the logic opened the bias bypass, which must happen exactly once."""
+    opened = measure.rising_crossings(columns["time"], columns["v(bypass_n)"], threshold)
+    if opened.size != 1:
+        raise MeasureError(f"the bias bypass opens {opened.size} times, not once")
+    return float(opened[0])
+
+
+def dc_point_clocks():
+    """Clocks of a DC point: reset, the bias bypass, settling and the sinc2 record, with two to spare."""
+    return RESET_CLOCKS + trims.logic_constant("BYPASS_CLOCKS") + codes.SETTLE + codes.CODES + 2
+
+
+def dc_point(folder, header, netlist, trim1, trim2, volts, name):
+    """Sinc2 mean of the last 96 codes, over-range clocks and XOR duty for one DC input, trims as pins."""
+    folder = Path(folder) / name
+    folder.mkdir(exist_ok=True)
+    clocks = dc_point_clocks()
+    body = with_params(spice.inline(BENCHES / "dc_point.sp"), trim1=trim1, trim2=trim2, vd=volts, clocks=clocks)
+    finished = spice.run(name, body, folder, header, netlist, minutes=60)
+    columns = measure.read_columns(folder / "loop_wave.txt", COLUMNS)
+    release = release_time(columns, 0.5 * np.max(columns["v(clk)"]))
+    found = codes.summarize(columns, (volts,), release)[volts]
+    found["cpu_seconds"] = finished.cpu_seconds
+    found["seconds_per_clock"] = finished.cpu_seconds / (RESET_CLOCKS + clocks)
+    return found
+
+
 def code_of(columns, prefix, at, threshold):
     bits = [np.interp(at, columns["time"], columns[f"v({prefix}_{bit})"]) > threshold for bit in range(5)]
     return int(sum(int(bit) << index for index, bit in enumerate(bits)))
 
 
 def calibration_run(folder, header, netlist, vdd, start_phase=0.0, name="calibrate_run"):
-    """Run the sequencer at transistor level and return its trims, its clocks and the power after it."""
+    """Run the logic's calibration on the transistors and return its trims, its clocks and the power after it."""
     folder = Path(folder) / name
     folder.mkdir(exist_ok=True)
-    body = with_params(spice.inline(BENCHES / "calibrate_run.sp"), start_phase=start_phase)
-    # about 300 clocks at up to 60 s of CPU each
-    spice.run(name, body, folder, header, netlist, minutes=480)
-    names = ["time", "v(clk)", "v(cal_start)", "v(cal_done)", "i(vsupply)"]
+    start = trims.logic_constant("BYPASS_CLOCKS") + 4
+    clocks = RESET_CLOCKS + start + CALIBRATION_CLOCKS + POWER_FROM + POWER_CLOCKS + 4
+    body = with_params(spice.inline(BENCHES / "calibrate_run.sp"), start_phase=start_phase, start_clocks=start, clocks=clocks)
+    finished = spice.run(name, body, folder, header, netlist, minutes=120)
+    names = ["time", "v(clk)", "v(cal_start)", "v(cal_done)", "v(bypass_n)", "i(vsupply)"]
     names += [f"v(t{cco}_{bit})" for cco in (1, 2) for bit in range(5)]
-    return summarize_calibration(measure.read_columns(folder / "calibrate_wave.txt", names), vdd)
+    found = summarize_calibration(measure.read_columns(folder / "calibrate_wave.txt", names), vdd)
+    found["seconds_per_clock"] = finished.cpu_seconds / clocks
+    return found
 
 
 def summarize_calibration(columns, vdd):
@@ -46,6 +79,8 @@ def summarize_calibration(columns, vdd):
     started = measure.rising_crossings(time, columns["v(cal_start)"], threshold)
     if started.size == 0:
         raise MeasureError("cal_start never rose")
+    if started[0] < release_time(columns, threshold):
+        raise MeasureError("cal_start rose before the bias bypass opened")
     done = measure.rising_crossings(time, columns["v(cal_done)"], threshold)
     done = done[done > started[0]]
     if done.size == 0:
@@ -62,35 +97,37 @@ def summarize_calibration(columns, vdd):
     }
 
 
-def centre_run(folder, header, netlist, trim1, trim2, name="centre_run", start=10e-6):
-    """Free-running CCO frequencies at the given trims under the calibration conditions."""
+def centre_run(folder, header, netlist, trim1, trim2, name="centre_run", start=1e-6):
+    """Both CCOs' frequencies at the given trims under the calibration conditions, on the reduced deck."""
     folder = Path(folder) / name
     folder.mkdir(exist_ok=True)
     body = with_params(spice.inline(BENCHES / "centre_run.sp"), trim1=trim1, trim2=trim2)
     spice.run(name, body, folder, header, netlist)
-    return centre_frequencies(measure.read_columns(folder / "centre_wave.txt", ["time", "v(xcore.cco1_out)", "v(xcore.cco2_out)"]), start)
+    return centre_frequencies(measure.read_columns(folder / "centre_wave.txt", ["time", "v(cco1_out)", "v(cco2_out)"]), start)
 
 
 def centre_frequencies(columns, start):
     frequencies = {}
     for cco in (1, 2):
-        wave = columns[f"v(xcore.cco{cco}_out)"]
+        wave = columns[f"v(cco{cco}_out)"]
         frequencies[cco] = measure.frequency_from_crossings(columns["time"], wave, 0.5 * np.max(wave), start=start, least=101)
     return frequencies
 
 
+def trim_search(folder, header, netlist):
+    """Both trims by the logic's binary search, each step one run of the reduced deck with both CCOs."""
+    found = {}
+
+    def frequencies(codes):
+        if codes not in found:
+            run = centre_run(folder, header, netlist, *codes, name=f"search_{codes[0]:02d}_{codes[1]:02d}")
+            found[codes] = (run[1], run[2])
+        return found[codes]
+
+    trim1, trim2 = trims.search(frequencies, 2)
+    centre1, centre2 = frequencies((trim1, trim2))
+    return {"trim1": trim1, "trim2": trim2, "centre": {1: centre1, 2: centre2}}
+
+
 def error_pct(frequency):
     return 100 * (frequency / TARGET - 1)
-
-
-def dc_point(folder, header, netlist, trim1, trim2, volts, name):
-    """Sinc2 mean of the last 96 codes and the over-range clocks for one DC input, trims as pins."""
-    folder = Path(folder) / name
-    folder.mkdir(exist_ok=True)
-    body = with_params(spice.inline(BENCHES / "dc_point.sp"), trim1=trim1, trim2=trim2, vd=volts)
-    # 140 clocks at up to 60 s of CPU each
-    spice.run(name, body, folder, header, netlist, minutes=240)
-    columns = measure.read_columns(folder / "loop_wave.txt", COLUMNS)
-    found = codes.summarize(columns, (volts,))[volts]
-    found["seconds_per_clock"] = codes.analysis_seconds(folder / f"{name}.log") / ((columns["time"][-1] - columns["time"][0]) * CLOCK)
-    return found

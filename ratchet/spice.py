@@ -1,6 +1,9 @@
 import os
 import re
+import signal
 import subprocess
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,23 +55,42 @@ def link_cosim(text, folder):
     return re.sub(r'(?im)(sim_args\s*=\s*\[\s*")([^"]+)', link, text)
 
 
+@dataclass
+class Finished:
+    log: str
+    cpu_seconds: float
+
+
 def run(name, body, folder, header, netlist, minutes=30):
-    """Run one deck in folder and return its log. Any ngspice error or failed measure raises."""
+    """Run one deck in folder and return its log and CPU time. Any ngspice error or failed measure raises.
+
+    The CPU time is user plus system time of the ngspice process and every thread it ran, from wait4.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n.include \"{header}\"\n.include \"{netlist}\"\n{link_cosim(body, folder)}\n.end\n")
     log = folder / f"{name}.log"
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + 60 * minutes
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.send_signal(signal.SIGKILL)
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"{deck} ran past {minutes} minutes")
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_seconds = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as output:
+        output.write(f"\ncpu_seconds = {cpu_seconds:.2f}\n")
     text = log.read_text(errors="replace")
-    if done.returncode or ERRORS.search(text) or FAILED_MEASURE.search(text):
-        problem = (ERRORS.search(text) or FAILED_MEASURE.search(text) or [f"exit code {done.returncode}"])[0]
+    if process.returncode or ERRORS.search(text) or FAILED_MEASURE.search(text):
+        problem = (ERRORS.search(text) or FAILED_MEASURE.search(text) or [f"exit code {process.returncode}"])[0]
         raise SimulationError(f"{deck}: {problem.strip()}; see {log}")
-    return text
+    return Finished(text, cpu_seconds)
 
 
 def values(text):

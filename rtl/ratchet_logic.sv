@@ -4,27 +4,81 @@ module ratchet_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_start,
-    input  logic       cco1_clk,
-    input  logic [6:0] s,
-    input  logic [1:0] rs,
+    input  logic       cco1,
+    input  logic       cco2,
+    output logic       ring0,
     output logic [3:0] dac_en,
     output logic       cal,
     output logic [4:0] trim1,
     output logic [4:0] trim2,
     output logic [2:0] code,
     output logic       overrange,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       bypass_n
 );
 
+  localparam int BYPASS_CLOCKS = 32;
   localparam int SETTLE_CLOCKS = 4;
   localparam int WINDOW_CLOCKS = 32;
   localparam int READ_CLOCKS = 2;
-  localparam int KEEP_LIMIT = 129;
+  localparam int TARGET_COUNT = 128;
+  localparam int HALF_STEP_256 = 3;
   localparam int QUIET_CLOCKS = 16;
 
   // The samplers take the rings on the rising edge of clk and every register
   // here runs on the falling edge, so the DAC switches half a clock after
   // sampling. The loop coefficients assume exactly this half-period delay.
+
+  // twisted rings, each in its own cco clock domain
+  // ring1 divides cco1 by four (00 01 11 10) and ring2 counts cco2 modulo 14,
+  // one bit moving on every rising edge
+  logic [1:0] ring1;
+  logic [6:0] ring2;
+
+  always_ff @(posedge cco1 or negedge rst_n) begin
+    if (!rst_n) ring1 <= '0;
+    else ring1 <= {ring1[0], ~ring1[1]};
+  end
+
+  always_ff @(posedge cco2 or negedge rst_n) begin
+    if (!rst_n) ring2 <= '0;
+    else ring2 <= {ring2[5:0], ~ring2[6]};
+  end
+
+  // ring samplers
+  // Only the bit in motion can go metastable, and either way it resolves to a
+  // neighbouring state, which the next difference corrects. The falling edge
+  // that first uses a sample is half a clock later.
+  logic [6:0] s;
+  logic [1:0] rs;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      s <= '0;
+      rs <= '0;
+    end else begin
+      s <= ring2;
+      rs <= ring1;
+    end
+  end
+
+  // divided cco1 for the phase detector, which is a transistor cell
+  assign ring0 = ring1[0];
+
+  // bias filter bypass
+  // Held closed after reset until the bias bank and every filtered gate have
+  // settled at the slow, cold corner. Calibration waits for the release.
+  logic [6:0] bypass_timer;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bypass_timer <= '0;
+      bypass_n <= 1'b0;
+    end else if (!bypass_n) begin
+      bypass_timer <= bypass_timer + 7'd1;
+      if (bypass_timer == 7'(BYPASS_CLOCKS - 1)) bypass_n <= 1'b1;
+    end
+  end
 
   // ring difference and code
   logic [6:0] s_last;
@@ -125,7 +179,11 @@ module ratchet_logic (
 
   // calibration sequencer
   // cal_start is taken on its rising edge, so a pulse of one clock or more,
-  // or a level, starts exactly one calibration.
+  // or a level, starts exactly one calibration. An edge seen before the bias
+  // bypass opens waits for it.
+  // A bit is kept while its count is at most 128 plus half a trim step, the
+  // step taken as 2.34% of the first window's count at code 16 (HALF_STEP_256
+  // in 256ths), so the search ends on the code nearest the target.
   typedef enum logic [1:0] {
     IDLE,
     SETTLE,
@@ -135,17 +193,24 @@ module ratchet_logic (
 
   step_t step;
   logic [2:0] start_sync;
+  logic start_pending;
   logic [2:0] bit_index;
   logic [4:0] timer;
   logic [7:0] count2;
   logic [8:0] count1;
+  logic [8:0] first1;
+  logic [7:0] first2;
   logic window;
   logic keep1, keep2;
   logic [4:0] trial, cleared1, cleared2;
+  logic [8:0] step1_count;
+  logic [7:0] step2_count;
 
   always_comb begin
-    keep1 = count1 <= 9'(KEEP_LIMIT);
-    keep2 = count2 <= 8'(KEEP_LIMIT);
+    step1_count = bit_index == 3'd4 ? count1 : first1;
+    step2_count = bit_index == 3'd4 ? count2 : first2;
+    keep1 = {count1, 8'd0} <= 17'(TARGET_COUNT * 256) + 17'(HALF_STEP_256) * 17'(step1_count);
+    keep2 = {1'b0, count2, 8'd0} <= 17'(TARGET_COUNT * 256) + 17'(HALF_STEP_256) * 17'(step2_count);
     trial = 5'd1 << bit_index;
     cleared1 = keep1 ? trim1 : trim1 & ~trial;
     cleared2 = keep2 ? trim2 : trim2 & ~trial;
@@ -154,10 +219,13 @@ module ratchet_logic (
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start_sync <= '0;
+      start_pending <= 1'b0;
       step <= IDLE;
       bit_index <= 3'd4;
       timer <= '0;
       count2 <= '0;
+      first1 <= '0;
+      first2 <= '0;
       window <= 1'b0;
       cal <= 1'b0;
       cal_done <= 1'b0;
@@ -165,9 +233,11 @@ module ratchet_logic (
       trim2 <= 5'd16;
     end else begin
       start_sync <= {start_sync[1:0], cal_start};
+      if (start_sync[1] && !start_sync[2]) start_pending <= 1'b1;
       case (step)
         IDLE:
-        if (start_sync[1] && !start_sync[2]) begin
+        if (start_pending && bypass_n) begin
+          start_pending <= 1'b0;
           step <= SETTLE;
           bit_index <= 3'd4;
           timer <= '0;
@@ -197,6 +267,10 @@ module ratchet_logic (
         // closes, and the slowest CCO1 still fits that in two clocks
         if (timer == 5'(READ_CLOCKS - 1)) begin
           timer <= '0;
+          if (bit_index == 3'd4) begin
+            first1 <= count1;
+            first2 <= count2;
+          end
           if (bit_index == 3'd0) begin
             step <= IDLE;
             cal <= 1'b0;
@@ -217,17 +291,17 @@ module ratchet_logic (
 
   // CCO1 counter
   // The counter's clock is gated off outside calibration. The gate's latch
-  // opens only while cco1_clk is low, so the gated clock cannot glitch.
+  // opens only while cco1 is low, so the gated clock cannot glitch.
   logic gate_open, count_clk;
   logic [1:0] window_sync;
   logic window_seen;
 
   always_latch begin
     if (!rst_n) gate_open = 1'b0;
-    else if (!cco1_clk) gate_open = cal;
+    else if (!cco1) gate_open = cal;
   end
 
-  assign count_clk = cco1_clk & gate_open;
+  assign count_clk = cco1 & gate_open;
 
   always_ff @(posedge count_clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -8,10 +8,8 @@ module tb_ratchet_logic;
 
   logic rst_n;
   logic clk = 1'b0, cal_start = 1'b0, cco1 = 1'b0, cco2 = 1'b0;
-  logic [6:0] s = '0;
-  logic [1:0] rs = '0;
   logic [3:0] dac_en;
-  logic cal, overrange, cal_done;
+  logic cal, overrange, cal_done, bypass_n, ring0;
   logic [4:0] trim1, trim2;
   logic [2:0] code;
 
@@ -19,23 +17,24 @@ module tb_ratchet_logic;
       .clk(clk),
       .rst_n(rst_n),
       .cal_start(cal_start),
-      .cco1_clk(cco1),
-      .s(s),
-      .rs(rs),
+      .cco1(cco1),
+      .cco2(cco2),
+      .ring0(ring0),
       .dac_en(dac_en),
       .cal(cal),
       .trim1(trim1),
       .trim2(trim2),
       .code(code),
       .overrange(overrange),
-      .cal_done(cal_done)
+      .cal_done(cal_done),
+      .bypass_n(bypass_n)
   );
 
   int failures = 0;
   int unknowns = 0;
 
   // reduction xor, because this Icarus returns 1 from $isunknown on any concatenation
-  function automatic bit known(logic [24:0] value);
+  function automatic bit known(logic [26:0] value);
     return ^value !== 1'bx;
   endfunction
 
@@ -49,41 +48,30 @@ module tb_ratchet_logic;
   // clock
   always #(PERIOD / 2) clk = ~clk;
 
-  // ring positions, counted without wrap
+  // cco edges issued since reset
   int position2 = 0, position1 = 0;
   bit free_running = 0;
   real ratio1 = 1.0, ratio2 = 1.0;
-
-  function automatic logic [6:0] johnson7(int p);
-    int k = p % 14;
-    return k < 7 ? 7'((1 << k) - 1) : 7'(7'h7f << (k - 7));
-  endfunction
-
-  function automatic logic [1:0] johnson2(int p);
-    int k = p % 4;
-    return {k == 2 || k == 3, k == 1 || k == 2};
-  endfunction
 
   function automatic real frequency(real ratio, logic [4:0] trim);
     return ratio * TARGET * (1.0 + TRIM_STEP * (real'(trim) - 16.0));
   endfunction
 
-  // behavioural CCOs
+  // behavioural CCOs, silent while the tests issue edges themselves
   always begin
-    #(0.5e9 / frequency(ratio2, trim2)) cco2 = ~cco2;
-    if (cco2 && free_running) position2++;
+    #(0.5e9 / frequency(ratio2, trim2));
+    if (free_running) begin
+      cco2 = ~cco2;
+      if (cco2) position2++;
+    end
   end
 
   always begin
-    #(0.5e9 / frequency(ratio1, trim1)) cco1 = ~cco1;
-    if (cco1 && free_running) position1++;
-  end
-
-  // samplers
-  always @(posedge clk) begin
-    #0.5;
-    s = johnson7(position2);
-    rs = johnson2(position1);
+    #(0.5e9 / frequency(ratio1, trim1));
+    if (free_running) begin
+      cco1 = ~cco1;
+      if (cco1) position1++;
+    end
   end
 
   task automatic after_fall;
@@ -93,30 +81,49 @@ module tb_ratchet_logic;
 
   task automatic reset_all;
     free_running = 0;
+    cco1 = 1'b0;
+    cco2 = 1'b0;
     position1 = 0;
     position2 = 0;
     cal_start = 1'b0;
     rst_n = 1'b0;
     #3;
-    check(known({dac_en, cal, trim1, trim2, code, overrange, cal_done}),
-          $sformatf("output unknown during reset: %b %b %b %b %b %b %b", dac_en, cal, trim1, trim2, code, overrange, cal_done));
+    check(known({dac_en, cal, trim1, trim2, code, overrange, cal_done, bypass_n, ring0}),
+          $sformatf("output unknown during reset: %b %b %b %b %b %b %b %b %b", dac_en, cal, trim1, trim2, code, overrange,
+                    cal_done, bypass_n, ring0));
     repeat (2) @(posedge clk);
     #10 rst_n = 1'b1;
   endtask
 
   // reset
   task automatic test_reset;
-    logic [24:0] outputs;
+    logic [26:0] outputs;
+    int released;
     #1;
-    outputs = {dac_en, cal, trim1, trim2, code, overrange, cal_done};
-    for (int i = 0; i < 25; i++) unknowns += !known(25'(outputs[i]));
+    outputs = {dac_en, cal, trim1, trim2, code, overrange, cal_done, bypass_n, ring0};
+    for (int i = 0; i < 27; i++) unknowns += !known(27'(outputs[i]));
     check(unknowns == 0, "outputs unknown after reset");
     check(dac_en == 4'b0011 && trim1 == 5'd16 && trim2 == 5'd16, "reset values of dac_en and trims");
     check(!cal && !cal_done && !overrange && code == 3'd4, "reset values of cal, cal_done, overrange, code");
+    check(!bypass_n, "bias bypass open during reset");
     reset_all();
     repeat (3) after_fall();
-    outputs = {dac_en, cal, trim1, trim2, code, overrange, cal_done};
+    outputs = {dac_en, cal, trim1, trim2, code, overrange, cal_done, bypass_n, ring0};
     check(known(outputs), "outputs unknown after reset release");
+
+    // bypass held for exactly its count of falling edges after reset
+    released = 3;
+    while (!bypass_n && released < 100) begin
+      after_fall();
+      released++;
+    end
+    check(released == dut.BYPASS_CLOCKS, $sformatf("bias bypass released after %0d clocks", released));
+    repeat (5) after_fall();
+    check(bypass_n, "bias bypass closed again without a reset");
+  endtask
+
+  task automatic wait_for_bypass;
+    while (!bypass_n) after_fall();
   endtask
 
   // loop path
@@ -129,10 +136,36 @@ module tb_ratchet_logic;
     return units;
   endfunction
 
-  task automatic step_counts(int counts, int ring1_step);
+  // cco edges for one clock, all before the next rising edge, where the logic samples its rings
+  task automatic pulses(int count2, int count1);
+    realtime next, spacing;
+    int most;
+    next = ($floor(($realtime - PERIOD / 2) / PERIOD) + 1) * PERIOD + PERIOD / 2;
+    if (next - $realtime < 20.0) next += PERIOD;
+    most = count2 > count1 ? count2 : count1;
+    if (most > 0) begin
+      spacing = (next - $realtime - 4.0) / most;
+      for (int i = 0; i < most; i++) begin
+        #(spacing / 2);
+        if (i < count2) cco2 = 1'b1;
+        if (i < count1) cco1 = 1'b1;
+        #(spacing / 2);
+        cco2 = 1'b0;
+        cco1 = 1'b0;
+      end
+    end
+    position2 += count2;
+    position1 += count1;
     @(posedge clk);
-    position2 += counts;
-    position1 += ring1_step;
+  endtask
+
+  // cco1 moves the sampled ring1 state by ring1_step, modulo four
+  task automatic step_counts(int counts, int ring1_step);
+    pulses(counts, ((ring1_step % 4) + 4) % 4);
+  endtask
+
+  task automatic step_to(int counts, int ring1_position);
+    pulses(counts, (((ring1_position - position1) % 4) + 4) % 4);
   endtask
 
   task automatic test_loop_path;
@@ -150,16 +183,14 @@ module tb_ratchet_logic;
       check(dac_en == expected_units(pointer_model, clamped - 2),
             $sformatf("dac_en %b for %0d units from %0d", dac_en, clamped - 2, pointer_model));
       check(!overrange, "overrange with a still ring");
+      check(ring0 === dut.ring1[0], "ring0 is not the first bit of the cco1 ring");
       pointer_model = (pointer_model + clamped - 2) % 4;
     end
   endtask
 
   // over-range
   task automatic settle_still(int clocks, int jitter_from);
-    for (int n = 0; n < clocks; n++) begin
-      position1 = jitter_from + (n % 3 == 1);
-      step_counts(4, 0);
-    end
+    for (int n = 0; n < clocks; n++) step_to(4, jitter_from + (n % 3 == 1));
   endtask
 
   task automatic test_overrange;
@@ -173,8 +204,7 @@ module tb_ratchet_logic;
     // CCO1 slow: the sampled state slides backward one state every third clock
     flagged_at = -1;
     for (int n = 0; n < 36; n++) begin
-      if (n % 3 == 2) position1--;
-      step_counts(3, 0);
+      step_counts(3, n % 3 == 2 ? -1 : 0);
       after_fall();
       if (overrange && flagged_at < 0) flagged_at = n;
       if (overrange) begin
@@ -188,8 +218,7 @@ module tb_ratchet_logic;
     base = position1;
     released_at = -1;
     for (int n = 0; n < 40; n++) begin
-      position1 = base + (n % 3 == 1);
-      step_counts(5, 0);
+      step_to(5, base + (n % 3 == 1));
       after_fall();
       if (!overrange && released_at < 0) released_at = n;
       if (released_at >= 0) begin
@@ -202,8 +231,7 @@ module tb_ratchet_logic;
     // CCO1 fast
     flagged_at = -1;
     for (int n = 0; n < 20; n++) begin
-      if (n % 2 == 0) position1++;
-      step_counts(4, 0);
+      step_counts(4, n % 2 == 0);
       after_fall();
       if (overrange && flagged_at < 0) flagged_at = n;
       if (overrange) check(code == 3'd2, $sformatf("code %0d held during a forward slip", code));
@@ -214,14 +242,13 @@ module tb_ratchet_logic;
     settle_still(40, position1);
     after_fall();
     check(!overrange, "no release after a forward slip");
-    position1 += 2;
-    step_counts(4, 0);
+    step_counts(4, 2);
     after_fall();
     check(overrange, "opposite-state jump not flagged");
   endtask
 
   // calibration on the behavioural CCOs
-  task automatic test_calibration(real r1, real r2, bit level);
+  task automatic test_calibration(real r1, real r2, bit level, bit early);
     int clocks, cal_clocks;
     real error1, error2, step1, step2;
     ratio1 = r1;
@@ -229,10 +256,21 @@ module tb_ratchet_logic;
     reset_all();
     free_running = 1;
     repeat (5) @(posedge clk);
+    if (!early) begin
+      wait_for_bypass();
+      @(posedge clk);
+    end
     #20 cal_start = 1'b1;
     if (!level) begin
       @(posedge clk);
       #20 cal_start = 1'b0;
+    end
+    if (early) begin
+      check(!bypass_n, "early start came after the bypass release");
+      while (!bypass_n) begin
+        after_fall();
+        check(!cal, "calibration began with the bias bypass closed");
+      end
     end
     clocks = 0;
     cal_clocks = 0;
@@ -245,8 +283,9 @@ module tb_ratchet_logic;
     check(clocks <= 200, $sformatf("calibration took %0d clocks", clocks));
     #1;
     check(!cal, "cal still high with cal_done");
-    step1 = TRIM_STEP * r1;
-    step2 = TRIM_STEP * r2;
+    // nearest code: half a step plus one count of the 128-count window
+    step1 = TRIM_STEP * r1 / 2 + 1.0 / 128;
+    step2 = TRIM_STEP * r2 / 2 + 1.0 / 128;
     error1 = frequency(r1, trim1) / TARGET - 1.0;
     error2 = frequency(r2, trim2) / TARGET - 1.0;
     if (frequency(r1, 31) < TARGET) check(trim1 == 5'd31, "cco1 slow beyond reach but trim not at 31");
@@ -278,7 +317,7 @@ module tb_ratchet_logic;
     test_loop_path();
     test_overrange();
     for (int i = 0; i < ratios.size(); i++)
-      test_calibration(ratios[i], ratios[ratios.size()-1-i], i % 2);
+      test_calibration(ratios[i], ratios[ratios.size()-1-i], i % 2, i % 3 == 1);
     $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures);
     $finish;

@@ -28,7 +28,6 @@ def write_case(folder, codes_per_level=(3, 4, 5), clocks=130, duty=0.3, swap_bit
     table = np.column_stack([time, clock, *(VDD * bit for bit in bits), np.zeros_like(time), cpl, 0.45 + vin / 2, 0.45 - vin / 2])
     names = "time v(clk) v(code0) v(code1) v(code2) v(overrange) v(xcore.cpl) v(inp) v(inn)"
     np.savetxt(folder / "loop_wave.txt", table, header=names, comments=" ", fmt="%.9g")
-    (folder / "run.log").write_text("Total analysis time (seconds) = 39.0\n")
     return time[-1] - time[0]
 
 
@@ -48,7 +47,6 @@ def test_known_transfer(tmp_path):
     assert found[0.0]["duty_min"] == pytest.approx(0.3, abs=0.01)
     assert found[0.25]["duty_max"] == pytest.approx(0.3, abs=0.01)
     assert found[-0.25]["overrange"] == 0
-    assert codes.analysis_seconds(tmp_path / "run.log") == pytest.approx(39)
 
 
 def test_inverted_and_swapped_bits(tmp_path):
@@ -57,6 +55,16 @@ def test_inverted_and_swapped_bits(tmp_path):
     write_case(tmp_path, swap_bits=True)
     found = summary(tmp_path)
     assert found[-0.25]["code"] == pytest.approx(6) and found[0.25]["code"] == pytest.approx(5)
+
+
+def test_window_must_follow_the_bypass_release(tmp_path):
+    write_case(tmp_path)
+    names = ["time", "v(clk)", "v(xcore.cpl)", "v(inp)", "v(inn)", "v(overrange)", *codes.BITS]
+    columns = measure.read_columns(tmp_path / "loop_wave.txt", names)
+    # the first level's 96 codes are taken at the rising edges from 35 periods on
+    codes.summarize(columns, LEVELS, release=(35 - codes.SETTLE) * PERIOD - 5e-9)
+    with pytest.raises(MeasureError, match="bypass"):
+        codes.summarize(columns, LEVELS, release=(35 - codes.SETTLE) * PERIOD + 5e-9)
 
 
 def test_short_record_fails(tmp_path):
@@ -71,9 +79,6 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / "loop_wave.txt").write_text(" time v(clk)\n0 0\nnan garbage\n")
     with pytest.raises(MeasureError):
         summary(tmp_path)
-    (tmp_path / "run.log").write_text("no timing here\n")
-    with pytest.raises(MeasureError):
-        codes.analysis_seconds(tmp_path / "run.log")
 
 
 def test_level_windows_take_the_last_codes():

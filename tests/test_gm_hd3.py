@@ -24,6 +24,17 @@ def run(folder):
     return subprocess.run([sys.executable, "-m", "ratchet.gm_hd3"], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
+def write_table(path, a3_out1, a3_out2):
+    vin = np.linspace(-0.5, 0.5, 101)
+    out1 = -4.8e-6 * vin + a3_out1 * vin**3
+    out2 = 2.6e-6 * vin + a3_out2 * vin**3
+    np.savetxt(path, np.column_stack([vin, out1, vin, out2]))
+
+
+def figures(done):
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
 def test_known_cubic():
     vin, out1, out2 = gm_hd3.load(CASES / "gm_hd3_cubic.txt")
     assert gm_hd3.hd3_db(vin, out1) == pytest.approx(expected(-4.8e-6, -1.536e-7), abs=0.1)
@@ -45,25 +56,50 @@ def test_factor_two():
     assert double - single == pytest.approx(6.0, abs=0.1)
 
 
-def test_script_prints_both(tmp_path):
-    shutil.copy(CASES / "gm_hd3_cubic.txt", tmp_path / "gm_hd3.txt")
+def test_script_prints_every_level(tmp_path):
+    for name in gm_hd3.TABLES.values():
+        shutil.copy(CASES / "gm_hd3_cubic.txt", tmp_path / name)
     done = run(tmp_path)
-    assert done.returncode == 0
-    values = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(values["hd3_db"]) == pytest.approx(expected(-4.8e-6, -1.536e-7), abs=0.1)
-    assert float(values["hd3_out2_db"]) == pytest.approx(expected(2.6e-6, 3.072e-7), abs=0.1)
+    assert done.returncode == 0, done.stderr
+    values = figures(done)
+    for level in gm_hd3.TABLES:
+        assert values[f"hd3_{level}_db"] == pytest.approx(expected(-4.8e-6, -1.536e-7), abs=0.1)
+        assert values[f"hd3_out2_{level}_db"] == pytest.approx(expected(2.6e-6, 3.072e-7), abs=0.1)
+    assert values["hd3_db"] == pytest.approx(expected(-4.8e-6, -1.536e-7), abs=0.1)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_worst_level_in_both_orders(tmp_path, order):
+    worse, better = order
+    write_table(tmp_path / gm_hd3.TABLES["nominal"], 1e-9, 1e-9)
+    write_table(tmp_path / gm_hd3.TABLES[worse], 3e-8, 1e-9)
+    write_table(tmp_path / gm_hd3.TABLES[better], 1e-9, 2e-8)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = figures(done)
+    assert values["hd3_db"] == pytest.approx(values[f"hd3_{worse}_db"], abs=0.01)
+    assert values["hd3_db"] == pytest.approx(expected(-4.8e-6, 3e-8), abs=0.1)
+    assert values["hd3_out2_db"] == pytest.approx(expected(2.6e-6, 2e-8), abs=0.1)
 
 
 def test_missing_table(tmp_path):
     assert run(tmp_path).returncode != 0
 
 
+def test_missing_end_of_range(tmp_path):
+    shutil.copy(CASES / "gm_hd3_cubic.txt", tmp_path / gm_hd3.TABLES["nominal"])
+    shutil.copy(CASES / "gm_hd3_cubic.txt", tmp_path / gm_hd3.TABLES["low"])
+    assert run(tmp_path).returncode != 0
+
+
 def test_garbled_table(tmp_path):
-    shutil.copy(CASES / "gm_hd3_garbled.txt", tmp_path / "gm_hd3.txt")
+    for name in gm_hd3.TABLES.values():
+        shutil.copy(CASES / "gm_hd3_garbled.txt", tmp_path / name)
     assert run(tmp_path).returncode != 0
 
 
 def test_short_sweep(tmp_path):
     vin = np.linspace(-0.2, 0.2, 41)
-    np.savetxt(tmp_path / "gm_hd3.txt", np.column_stack([vin, vin, vin, vin]))
+    for name in gm_hd3.TABLES.values():
+        np.savetxt(tmp_path / name, np.column_stack([vin, vin, vin, vin]))
     assert run(tmp_path).returncode != 0

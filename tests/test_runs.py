@@ -18,7 +18,7 @@ def test_with_params_sets_exactly_one_line():
         runs.with_params(text + ".param trim1=2\n", trim1=1)
 
 
-def calibration_columns(trim1=22, trim2=9, start=10, done=190, clocks=300, current=80e-6):
+def calibration_columns(trim1=22, trim2=9, start=10, done=190, clocks=300, current=80e-6, release=6):
     time = np.arange(0, clocks * PERIOD, 2e-9)
     cycles = time / PERIOD
     columns = {
@@ -27,6 +27,7 @@ def calibration_columns(trim1=22, trim2=9, start=10, done=190, clocks=300, curre
         "v(cal_start)": VDD * ((cycles > start) & (cycles < start + 2)),
         "v(cal_done)": VDD * (cycles > start + done - 0.5),
         "i(vsupply)": -np.where(cycles > start + done, current, 2 * current),
+        "v(bypass_n)": VDD * (cycles > release),
     }
     for prefix, code in (("t1", trim1), ("t2", trim2)):
         for bit in range(5):
@@ -48,11 +49,20 @@ def test_summarize_calibration_fails_without_done_or_window():
         runs.summarize_calibration(calibration_columns(done=250), VDD)
 
 
+def test_calibration_must_start_after_the_bypass_opens():
+    with pytest.raises(MeasureError, match="bypass"):
+        runs.summarize_calibration(calibration_columns(release=12), VDD)
+    columns = calibration_columns()
+    columns["v(bypass_n)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasureError, match="bypass"):
+        runs.summarize_calibration(columns, VDD)
+
+
 def test_centre_frequencies_and_error():
     time = np.arange(0, 24e-6, 0.1e-9)
     columns = {"time": time,
-               "v(xcore.cco1_out)": VDD * ((time * 16.384e6 * 1.02) % 1 < 0.5),
-               "v(xcore.cco2_out)": VDD * ((time * 16.384e6 * 0.97) % 1 < 0.5)}
+               "v(cco1_out)": VDD * ((time * 16.384e6 * 1.02) % 1 < 0.5),
+               "v(cco2_out)": VDD * ((time * 16.384e6 * 0.97) % 1 < 0.5)}
     found = runs.centre_frequencies(columns, 10e-6)
     assert runs.error_pct(found[1]) == pytest.approx(2, abs=0.01)
     assert runs.error_pct(found[2]) == pytest.approx(-3, abs=0.01)

@@ -1,0 +1,91 @@
+import os
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+from ratchet import cco_jitter, measure
+
+# groups of the noise at the cco1 node, by instance path in benches/cco1_noise.sp
+GROUPS = [
+    ("bias bank", r"^xbias\."),
+    ("dac", r"^xdac\."),
+    ("centre reference", r"^xn\.x(ref|rref|fa|fb|fbyp)\."),
+    ("centre sinks", r"^xn\.x(c\d[ab]|cf[ab]|rc\d|rcf)\."),
+    ("cascodes", r"^xn\.xk[ab]\."),
+    ("mirror input", r"^xn\.x(min|rmin)\."),
+    ("mirror outputs", r"^xn\.x(g\d[ab]|gf[ab]|rm\d|rmf)\."),
+    ("trim switches", r"^xn\.xw\d\."),
+]
+
+
+def read_raw(path):
+    """Vectors of a one-point ngspice ascii raw file, by name."""
+    try:
+        lines = Path(path).read_text().split("\n")
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+        names = [line.split("\t")[2] for line in lines[start + 1:values_at]]
+        values = [float(line.split()[-1]) for line in lines[values_at + 1:] if line.strip()]
+    except (OSError, ValueError, IndexError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if len(values) != len(names):
+        raise measure.MeasureError(f"{path}: {len(values)} values for {len(names)} vectors")
+    return dict(zip(names, values))
+
+
+def device_densities(vectors):
+    """Each device's whole output noise density squared, keyed by its instance path."""
+    found = {}
+    for name, value in vectors.items():
+        parts = name.split(".")
+        if name.startswith("onoise.m.") and parts[-1].startswith("msky130"):
+            found[".".join(parts[2:])] = value ** 2
+        elif name.startswith("onoise_r.") and parts[-1] in ("rbody", "rhead"):
+            found[".".join(parts[1:])] = value ** 2
+    if not found:
+        raise measure.MeasureError("no device noise contributions in the record")
+    return found
+
+
+def split(densities, fourkt_core):
+    """k_n of each group of sources, in 1/V."""
+    if not fourkt_core > 0:
+        raise measure.MeasureError(f"4kT times the core current must be positive, got {fourkt_core}")
+    shares = Counter()
+    for path, density in densities.items():
+        group = next((label for label, pattern in GROUPS if re.match(pattern, path)), "remaining devices")
+        shares[group] += density / fourkt_core
+    return shares
+
+
+def logged_value(text, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not found:
+        raise measure.MeasureError(f"{name} is not in the log")
+    return float(found[-1])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError as error:
+        raise measure.MeasureError(str(error)) from None
+    shares = split(device_densities(read_raw(folder / "contributions.raw")), logged_value(log, "fourkt_core"))
+    for group, share in shares.most_common():
+        print(f"k_n from the {group}: {share:.3f} per V at 3 kHz")
+    measure.print_figure("kn_dac_per_v", shares["dac"])
+    quiet = cco_jitter.edges(folder / "quiet.txt")
+    noisy = cco_jitter.edges(folder / "noisy.txt")
+    for lag in (1, 2, 8):
+        print(f"walk over {lag} periods: {cco_jitter.walk_ps(quiet, noisy, lag):.2f} ps a period")
+    measure.print_figure("jitter_ps", cco_jitter.walk_ps(quiet, noisy))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"cco_noise failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -16,7 +16,7 @@ In the first whole-converter runs at tt the seven-stage ring of phase2 advanced 
 
 A short deck of the bias, CCO2 and phase2 alone (4 uA into CCO2, tt) found the cause in the simulation, not the circuit. With ngspice's own step control the ring made 20 to 40 stage changes for 10 CCO2 cycles, and stages also changed at the falling clock edge; the slave node of a stage was seen to flip in one step while its clock was steady. The kit's flip-flop netlists carry no junction capacitance, so their internal nodes move in tens of ps, and the steps that the CCO's slow ramps allow (0.2 to 2 ns) jump across the handover of the master and slave latches. An XSPICE clock sets a breakpoint at each edge, which is why the rings bench was right; a CCO's edge sets none. Tighter tolerances did not cure it (reltol 1e-4, trtol 1, chgtol 1e-16, Gear integration, trapezoid damping all still miscounted); a step limit did. With at most 0.2 ns a step, the same deck made exactly one single-bit change for each CCO2 edge at tt (18 of 18) and at ss_cold (13 of 13), with no change between edges.
 
-Every deck in which a CCO clocks kit flip-flops now limits the step to 0.2 ns. Kit delay gates in the ring's D paths, tried first for hold margin, changed nothing and were taken out again. A heavier ring load, also tried, only moved the errors.
+The converter decks then limited the step to 0.2 ns, which cost about 50 s of CPU a clock. Kit delay gates in the ring's D paths, tried first for hold margin, changed nothing and were taken out again. A heavier ring load, also tried, only moved the errors. The next entry replaces the kit cells.
 
 ## Loop would not lock with the trims at code 16
 
@@ -24,7 +24,56 @@ A DC run at tt with both trims at 16 slipped continuously. At code 16 both CCOs 
 
 ## Loop overruns its first integrator at +0.5 FS at tt
 
-The first whole loop bench that ran to the end (make loop, tt, schematic, trims 15 and 16 as pins, 140 clocks a point with the 0.2 ns step limit) converted -0.25 V and 0 V: sinc2 means 3.323 and 4.164 against the ideal 3.2 and 4, with the XOR duty between 0.32 and 0.66 and no over-range after the first 16 clocks. At +0.25 V the code sat at 6 and 81 of the last 96 clocks were in over-range; the XOR duty reached 0.01 and 0.995, so CCO1's phase left the detector's range and slipped again and again. The 0 V point already carries a centre offset of 0.16 code (duty 0.56 to 0.66), which adds to the signal on the + side only. Not yet separated: the CCO1 centre at trim 15, the DAC's reach with four units on (second review, case 5), and the first integrator's peak with the fixed feedforward (second review, case 1). The next run should save the DAC legs' and CCO1's currents at +0.25 V. The -0.25 V run also printed a d_cosim 'time reversal' error from the Icarus bridge at 31.4 us (ngspice stepped back after the logic had advanced), so by the bench's own rule that run is void.
+The first whole loop bench that ran to the end (make loop, tt, schematic, trims 15 and 16 as pins, 140 clocks a point with the 0.2 ns step limit) converted -0.25 V and 0 V: sinc2 means 3.323 and 4.164 against the ideal 3.2 and 4, with the XOR duty between 0.32 and 0.66 and no over-range after the first 16 clocks. At +0.25 V the code sat at 6 and 81 of the last 96 clocks were in over-range; the XOR duty reached 0.01 and 0.995, so CCO1's phase left the detector's range and slipped again and again. The -0.25 V run also printed a d_cosim 'time reversal' error from the Icarus bridge at 31.4 us, so by the bench's own rule that run is void.
+
+The cause was found in a rerun of the same netlist at +0.25 V (tt, 44 clocks, xtrtol=7 and the 0.2 ns step limit, with ammeters in a copy of adc_core on the gm outputs, the DAC outputs and both CCO inputs). The gm and the DAC delivered their budgets: out1 -1.21 uA and out2 +0.66 uA (4.85 and 2.63 uS), DAC units 1.45 uA on the CCO1 side and the coupling leg about 2.3 uA. The CCOs did not. A fit of each clock's CCO cycles against its mean input current gave 0.757 MHz/uA for cco1 (plan 0.819) but 1.32 MHz/uA for cco2, against the plan's 2.73 (16.384 MHz over a 6 uA core), with 13.4 MHz of cco2's frequency coming from its centre current alone. g, c and b, which are all cco2's gain times a current, were therefore about half their design values. At full XOR duty the coupling lifted cco2 only to 4.8 cycles a clock, while +0.25 V needed about 5.0 (2.97 DAC units, from the 1.45 uA unit and the 4.85 uS gm, and cco1's centre at trim 15). cco1 ran at 3.75 to 4.0 cycles a clock throughout, so the first integrator fell about a quarter cycle every clock and slipped.
+
+The fix is in the CCO itself. Each CCO's signal mirror is now built of the same units as its centre sink and switched by the same trim bits, so the gain from its input after trim is the plan's (16.384 MHz over 20 uA for cco1, over 6 uA for cco2). The trim and cco_sweep benches print it at every corner, and the loop bench converts +0.5 V with no over-range clock allowed (project row loop_full_scale).
+
+## The project's own ring cells also miscounted at the converter's steps
+
+The review of the first landing expected rings of the project's own cells, every device with junction areas, to hold their state over steps of 1 ns or more. The quantizer bench (rings clocked by transistor CCOs, about 30 clocks a corner, schematic) showed otherwise, in three attempts:
+
+| Attempt | Ring errors at 2 / 1 / 0.5 / 0.2 ns a step | CPU a clock |
+|---|---|---|
+| static 22-device flip-flop with its own clock inverter, tt, 10 clocks | 34 / 16 / 4 / 0 bad ring states of 41 CCO2 edges | |
+| the same at 2 ns with chgtol 1e-15 and 1e-16, and with an ideal supply | 25, 24 and 23 | |
+| shared non-overlapping two-phase generator and a 20-device stage, whole bench | 13 (tt), 20 (ss_cold), 11 (ff_hot) wrong codes of 29 at 2 ns; 2 at 0.5 ns; 0 at 0.2 ns at every corner | 3.0 s at 2 ns, 6.0 s at 0.5 ns, 8.2 to 10.8 s at 0.2 ns |
+
+In the waveforms a latch flipped inside one step while its own phase was closed, and with trapezoidal integration nodes kept ringing from step to step after each edge. A few femtofarads of junction charge cannot anchor a node over a 2 ns step, and about 30 fF on every storage node (some 10 uW) would have been needed. Gear integration at 2 ns left 1 wrong code of 29 but cost 11 s a clock.
+
+The rings, their samplers and the CCO1 counter's clock gate therefore moved into the synthesised logic (revision 3 of the plan, reviewed in doc/design_review.rst). The XOR phase detector and the calibration multiplexer stay transistor cells (circuits/detector.spice). The whole converter then costs 1.5 s of CPU a clock at 0.5 ns steps at tt (26 clocks, landed CCOs), and the quantizer bench counts every CCO2 edge right at the converter's step.
+
+## CCO periods depend on the simulator's step
+
+Found while measuring the start-up bench at 2 ns steps: the periods of a free-running CCO scattered by about 2%, and its mean frequency was high. A deck of the CCOs with their bias, the gm and the DAC, started from the operating point (tt, 8 us), gave:
+
+| Step limit | CCO1 frequency against 0.25 ns | Period scatter (1 sigma) | CPU |
+|---|---|---|---|
+| 0.25 ns | reference, 17.380 MHz | 0.017 ns | 77 s |
+| 0.5 ns | +0.13% | 0.05 ns | 52 s |
+| 1 ns | +0.8% | 0.30 ns | 34 s |
+| 2 ns | +2.9% | 1.16 ns | 28 s |
+
+reltol 2e-3, trtol 1 or 3, and Gear integration moved the error by 0.2% at most; the step limit sets it, because the solver steps over the onset of each regenerative switch. A 0.8% error would use most of the calibrated rows' 3% and put the model's CCO1 centre several tenths of a percent of full scale away from the transistor loop's. Every converter deck, the reduced centre deck and the start-up bench therefore run at 0.5 ns, so the error is the same 0.13% in each of them.
+
+## gm third harmonic far above its budget
+
+The first landing's gm gave HD3 of -56.8 dB at tt and -49.1 dB at ff_hot for a -3 dBFS tone (gm_hd3, schematic), against -80 dB. One DC sweep of the landed design with every device current saved (gm_hd3 deck at tt, ss_cold and ff_hot) found three sources. At tt the out1 copies carried 1.2 nA of third harmonic where their diodes predicted 0.43 nA: the diode current swung 64% at -3 dBFS, so each copy's source moved with its 0.2 V degeneration drop while its drain was held, and it nearly left saturation at the peaks. The diodes' own 0.87 nA came from the pair (0.45 nA) and the sinks (0.42 nA), because the fold node followed the log of the cascode current with the sink only 60 mV above saturation. At ff_hot the pair itself carried 3.1 nA (-55.6 dB), its source only about 0.2 V above the fold node at the low input. At ss_cold the tail and the pair were large and the -87.8 dB figure was a cancellation against the mirror stage.
+
+The fix regulates each fold node with a small common-source amplifier on its cascode gate (loop margin in the gm_loop bench), self-cascodes the PMOS copies from their own diode's gate, and makes the tails and pair long and wide. The pair now sets the figure. Six attempts (schematic, replica load level, tt / ss_cold / ff_hot):
+
+| Attempt | HD3, dB | Noise, uVrms | gm supply, uA |
+|---|---|---|---|
+| first landing | -56.8 / -87.8 / -49.1 | 38.7 / 36.0 / 40.9 | 32.3 |
+| regulated fold, landed mirrors | -68.4 / -64.1 / -63.7 | 40.0 / 37.1 / 42.0 | 31.6 |
+| and self-cascoded copies | -76.3 / -62.1 / -70.8 | 40.0 / 37.1 / 41.9 | 31.6 |
+| and long wide tails, wide pair | -76.8 / -78.9 / -70.5 | 41.7 / 38.9 / 43.6 | 33.0 |
+| kept design, k1 = 0.42 | -73.8 / -81.0 / -70.0 | 36.8 / 34.2 / 38.8 | 35.2 |
+| R I_tail of 2 V or more kept, k1 = 0.33, 14.7 uA tails | -74.7 / -72.4 / -70.8 | 34.3 / 31.8 / 36.2 | 43.9 |
+| at the 26 uA line of the power table | -65.6 / -68.9 / -62.7 | 32.9 / 30.4 / 34.9 | 26.5 |
+
+With a 0.2 to 0.7 V input at 1.62 V the lvt pair's gate-source voltage moves 0.44 V between ss_cold and ff_hot. At ff_hot about 0.45 V is left under the pair's source, and the pair alone with ideal tails at 14 uA gives -81.6 dB only with its drains held at -0.5 V (-76.8 dB at 0.1 V, -71.5 dB at 0.2 V). Noise squared scales with the tail current over the signal current divided by the transconductance, while the supply scales with their product, so holding the noise while lowering HD3 costs current. gm_distortion stays unmet at its best figures, and the gm draws 35.2 uA against its 26 uA line.
 
 ## Centre currents still far from settled when the reset ends
 
