@@ -69,14 +69,13 @@ vf_s1 xf.s1 0 0.9
 vf_s2 xf.s2 0 0.9
 hf_off off 0 vf_d2 1
 
-* xt free, loaded by the phase block's first gate and its wire
+* xt free, loaded by the logic's clock pins and route
 iib_t 0 ibt 1u
 rib_t ibt 0 1g
 iin_t 0 int 4u
 rin_t int 0 1g
 xt vdd 0 ibt int t0 t1 t2 t3 t4 byp outt cco1
-xloadt vdd 0 outt ringt inv
-cw_outt outt 0 10f
+cw_outt outt 0 30f
 cw_int int 0 25f
 
 * drain noise: unit white sequences scaled by the density of the drain's present state
@@ -132,13 +131,13 @@ print pullup_density son_density soff_density
 
 * free copy, first without and then with the drain noise
 save v(xt.s1) v(xt.s2)
-tran 50p 5.5u 0.5u 50p
+tran 100p 5.5u 0.5u 100p
 let ramp = v(xt.s1)-v(xt.s2)
 wrdata quiet.txt ramp
 alterparam son = $son_value
 alterparam soff = $soff_value
 reset
-tran 50p 5.5u 0.5u 50p
+tran 100p 5.5u 0.5u 100p
 let ramp = v(xt.s1)-v(xt.s2)
 wrdata noisy.txt ramp
 .endc

@@ -42,15 +42,13 @@ xbias vdd 0 iref icco1 icco2 igmn idac igmp bias
 xcco1 vdd 0 icco1 in1 t0 t1 t2 t3 t4 byp out1 cco1
 xcco2 vdd 0 icco2 in2 t0 t1 t2 t3 t4 byp out2 cco2
 
-* loads as in the core: the first gate of each phase block and the wires
-xload1 vdd 0 out1 ring1 inv
-xload2 vdd 0 out2 ring2 inv
+* wires of adc_core, each cco output with the logic's clock pins and route
 cw_in1 in1 0 25f
 cw_in2 in2 0 25f
 cw_icco1 icco1 0 15f
 cw_icco2 icco2 0 15f
-cw_out1 out1 0 10f
-cw_out2 out2 0 15f
+cw_out1 out1 0 30f
+cw_out2 out2 0 35f
 
 * the operating point leaves both pairs balanced
 .ic v(xcco1.d1)=1.0 v(xcco2.d1)=1.0
@@ -86,24 +84,24 @@ while code < 32
   let ramp1 = v(xcco1.s1)-v(xcco1.s2)
   let ramp2 = v(xcco2.s1)-v(xcco2.s2)
   meas tran ta when ramp1=0 rise=3
-  meas tran tb when ramp1=0 rise=23
+  meas tran tb when ramp1=0 rise=13
   meas tran tc when ramp2=0 rise=3
-  meas tran td when ramp2=0 rise=23
+  meas tran td when ramp2=0 rise=13
   if ta < 0 or tb < 0 or tc < 0 or td < 0
-    echo "trim: fewer than 23 periods at code $&code"
+    echo "trim: fewer than 13 periods at code $&code"
     let failed = 1
   else
-    let fa = 20/(tb-ta)
-    let fb = 20/(td-tc)
+    let fa = 10/(tb-ta)
+    let fb = 10/(td-tc)
     let f1[code] = fa
     let f2[code] = fb
     echo "code $&code cco1 $&fa Hz cco2 $&fb Hz"
-    * the next code is faster, so 25 cycles of the slower one set its span
+    * the next code is faster, so 15 cycles of the slower one set its span
     let slow = f1[code]
     if f2[code] < slow
       let slow = f2[code]
     end
-    let span = 0.3u + 25/slow
+    let span = 0.3u + 15/slow
   end
   let code = code + 1
 end

@@ -1,10 +1,10 @@
 .subckt dac vdd vss ib en0 en1 en2 en3 cpl bypass_n out1 out2
 
-* reference, 0.5 uA out of ib
+* reference, 2 uA out of ib
 * every leg is built of the same w=1.5 l=18 unit at 1/6 uA, vov about 0.25 V
-xra ra ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3  $ three units
-xrac ga ib ra vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrab ga ib vss sky130_fd_pr__res_high_po_0p35 l=430  $ about 400 kohm, cascode gates 0.2 V below ga
+xra ra ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12  $ twelve units
+xrac ga ib ra vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrab ga ib vss sky130_fd_pr__res_high_po_0p35 l=107  $ about 100 kohm, cascode gates 0.2 V below ga
 
 * gate filter for the cco1 side, pole far below 100 Hz
 xfa gf gf ga ga sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -16,8 +16,8 @@ xin0 eb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xip0 eb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs0a a0a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9  $ 1.5 uA
 xc0a b0a ib a0a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xo0a out1 eb0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd0a dump1 en0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo0a out1 eb0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd0a dump1 en0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs0b a0b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4  $ 0.667 uA
 xc0b b0b ib a0b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo0b out2 eb0 b0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,8 +28,8 @@ xin1 eb1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xip1 eb1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs1a a1a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9
 xc1a b1a ib a1a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xo1a out1 eb1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1a dump1 en1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1a out1 eb1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1a dump1 en1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs1b a1b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xc1b b1b ib a1b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo1b out2 eb1 b1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,8 +40,8 @@ xin2 eb2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xip2 eb2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs2a a2a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9
 xc2a b2a ib a2a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xo2a out1 eb2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2a dump1 en2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2a out1 eb2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd2a dump1 en2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs2b a2b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xc2b b2b ib a2b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo2b out2 eb2 b2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,8 +52,8 @@ xin3 eb3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xip3 eb3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs3a a3a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9
 xc3a b3a ib a3a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xo3a out1 eb3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3a dump1 en3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo3a out1 eb3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd3a dump1 en3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs3b a3b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xc3b b3b ib a3b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo3b out2 eb3 b3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -14,6 +14,8 @@ HALF_STEP_256 = 3
 # reference and calibration input currents of each cco, both into the pin
 CCOS = {"cco1": (1e-6, 4e-6), "cco2": (0.5e-6, 4.5e-6)}
 CORE_AMPS = {"cco1": 20e-6, "cco2": 6e-6}
+# each output drives the logic's clock pins and about 200 um of route
+LOADS = {"cco1": "30f", "cco2": "35f"}
 
 SCALES = np.linspace(0.5, 1.5, 9)
 GAIN_STEP_AMPS = 1e-6
@@ -78,8 +80,7 @@ def bench(vdd, codes, points):
         lines += [f"iib{index} 0 ib{index} {reference}", f"rib{index} ib{index} 0 1g",
                   f"iin{index} 0 in{index} {current}", f"rin{index} in{index} 0 1g",
                   f"x{cell} vdd 0 ib{index} in{index} {trims} byp out{index} {cell}",
-                  f"xload{index} vdd 0 out{index} ring{index} inv",
-                  f"cw_out{index} out{index} 0 10f", f"cw_in{index} in{index} 0 25f", f"cw_ib{index} ib{index} 0 15f"]
+                  f"cw_out{index} out{index} 0 {LOADS[cell]}", f"cw_in{index} in{index} 0 25f", f"cw_ib{index} ib{index} 0 15f"]
     lines += [".ic " + " ".join(f"v(x{cell}.d1)=1.0" for cell in codes),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(f"v(out{index})" for index in range(1, len(codes) + 1))]

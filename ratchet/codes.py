@@ -5,7 +5,7 @@ from ratchet.measure import MeasureError
 
 LEVELS = (-0.25, 0.0, 0.25)
 CODES = 96
-SETTLE = 16
+SETTLE = 8
 BITS = ["v(code0)", "v(code1)", "v(code2)"]
 
 

@@ -7,8 +7,8 @@ from ratchet.measure import MeasureError
 LEVELS = (-0.25, 0.0, 0.25)
 FULL_SCALE = 0.5
 
-# codes nearest 16.384 MHz from the trim bench at tt
-TRIMS = {"trim1": 15, "trim2": 16}
+# codes found at tt by the reduced-deck trim search of the dc_transfer bench
+TRIMS = {"trim1": 15, "trim2": 15}
 
 
 def convert(levels, trims, name, extra=()):

@@ -13,6 +13,7 @@ RESET_CLOCKS = 2
 POWER_FROM = 4
 POWER_CLOCKS = 64
 CALIBRATION_CLOCKS = 200
+REOPEN_CLOCKS = 8
 COLUMNS = ["time", "v(clk)", "v(xcore.cpl)", "v(inp)", "v(inn)", "v(overrange)", "v(bypass_n)", *codes.BITS]
 
 
@@ -25,9 +26,14 @@ def with_params(text, **values):
     return text
 
 
+def openings(columns, threshold):
+    """Times at which the logic opened the bias bypass."""
+    return measure.rising_crossings(columns["time"], columns["v(bypass_n)"], threshold)
+
+
 def release_time(columns, threshold):
-    """When the logic opened the bias bypass, which must happen exactly once."""
-    opened = measure.rising_crossings(columns["time"], columns["v(bypass_n)"], threshold)
+    """When the logic opened the bias bypass, which a run without calibration does exactly once."""
+    opened = openings(columns, threshold)
     if opened.size != 1:
         raise MeasureError(f"the bias bypass opens {opened.size} times, not once")
     return float(opened[0])
@@ -58,43 +64,52 @@ def code_of(columns, prefix, at, threshold):
     return int(sum(int(bit) << index for index, bit in enumerate(bits)))
 
 
-def calibration_run(folder, header, netlist, vdd, start_phase=0.0, name="calibrate_run"):
-    """Run the logic's calibration on the transistors and return its trims, its clocks and the power after it."""
+def calibration_run(folder, header, netlist, vdd, start_phase=0.0, name="calibrate_run", power=True):
+    """Run the logic's calibration on the transistors and return its trims, its clocks and, with power, the power after it."""
     folder = Path(folder) / name
     folder.mkdir(exist_ok=True)
     start = trims.logic_constant("BYPASS_CLOCKS") + 4
-    clocks = RESET_CLOCKS + start + CALIBRATION_CLOCKS + POWER_FROM + POWER_CLOCKS + 4
+    clocks = RESET_CLOCKS + start + CALIBRATION_CLOCKS + REOPEN_CLOCKS + 4
+    if power:
+        clocks += POWER_FROM + POWER_CLOCKS
     body = with_params(spice.inline(BENCHES / "calibrate_run.sp"), start_phase=start_phase, start_clocks=start, clocks=clocks)
     finished = spice.run(name, body, folder, header, netlist, minutes=120)
     names = ["time", "v(clk)", "v(cal_start)", "v(cal_done)", "v(bypass_n)", "i(vsupply)"]
     names += [f"v(t{cco}_{bit})" for cco in (1, 2) for bit in range(5)]
-    found = summarize_calibration(measure.read_columns(folder / "calibrate_wave.txt", names), vdd)
+    found = summarize_calibration(measure.read_columns(folder / "calibrate_wave.txt", names), vdd, power)
     found["seconds_per_clock"] = finished.cpu_seconds / clocks
     return found
 
 
-def summarize_calibration(columns, vdd):
+def summarize_calibration(columns, vdd, power=True):
     threshold = vdd / 2
     time = columns["time"]
     started = measure.rising_crossings(time, columns["v(cal_start)"], threshold)
     if started.size == 0:
         raise MeasureError("cal_start never rose")
-    if started[0] < release_time(columns, threshold):
+    # the bypass opens after reset, closes for calibration and opens again after cal_done
+    opened = openings(columns, threshold)
+    if opened.size == 0 or started[0] < opened[0]:
         raise MeasureError("cal_start rose before the bias bypass opened")
     done = measure.rising_crossings(time, columns["v(cal_done)"], threshold)
     done = done[done > started[0]]
     if done.size == 0:
         raise MeasureError(f"cal_done never rose in {(time[-1] - started[0]) * CLOCK:.0f} clocks after cal_start")
-    clocks = int(np.ceil((done[0] - started[0]) * CLOCK - 1e-6))
     period = 1 / CLOCK
-    window = (done[0] + POWER_FROM * period, done[0] + (POWER_FROM + POWER_CLOCKS) * period)
-    power = measure.mean_power(time, -columns["i(vsupply)"], vdd, *window)
-    return {
+    reopened = opened[(opened > done[0]) & (opened < done[0] + REOPEN_CLOCKS * period)]
+    if opened.size != 2 or reopened.size != 1:
+        raise MeasureError(f"the bias bypass opens {opened.size} times, not once after reset and once "
+                           f"within {REOPEN_CLOCKS} clocks of cal_done")
+    clocks = int(np.ceil((done[0] - started[0]) * CLOCK - 1e-6))
+    found = {
         "trim1": code_of(columns, "t1", time[-1], threshold),
         "trim2": code_of(columns, "t2", time[-1], threshold),
         "clocks": clocks,
-        "power_uw": power * 1e6,
     }
+    if power:
+        window = (reopened[0] + POWER_FROM * period, reopened[0] + (POWER_FROM + POWER_CLOCKS) * period)
+        found["power_uw"] = measure.mean_power(time, -columns["i(vsupply)"], vdd, *window) * 1e6
+    return found
 
 
 def centre_run(folder, header, netlist, trim1, trim2, name="centre_run", start=1e-6):

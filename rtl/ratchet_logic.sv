@@ -68,15 +68,27 @@ module ratchet_logic (
   // bias filter bypass
   // Held closed after reset until the bias bank and every filtered gate have
   // settled at the slow, cold corner. Calibration waits for the release.
+  // It closes again while cal is high and for SETTLE_CLOCKS after, because each
+  // trim change kicks the filtered gates and an open filter would keep the kick
+  // for milliseconds.
   logic [6:0] bypass_timer;
+  logic released;
+  logic [2:0] hold;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bypass_timer <= '0;
+      released <= 1'b0;
+      hold <= '0;
       bypass_n <= 1'b0;
-    end else if (!bypass_n) begin
-      bypass_timer <= bypass_timer + 7'd1;
-      if (bypass_timer == 7'(BYPASS_CLOCKS - 1)) bypass_n <= 1'b1;
+    end else begin
+      if (!released) begin
+        bypass_timer <= bypass_timer + 7'd1;
+        if (bypass_timer == 7'(BYPASS_CLOCKS - 1)) released <= 1'b1;
+      end
+      if (cal) hold <= 3'(SETTLE_CLOCKS);
+      else if (hold != '0) hold <= hold - 3'd1;
+      bypass_n <= (released || bypass_timer == 7'(BYPASS_CLOCKS - 1)) && !cal && hold == '0;
     end
   end
 
@@ -236,7 +248,7 @@ module ratchet_logic (
       if (start_sync[1] && !start_sync[2]) start_pending <= 1'b1;
       case (step)
         IDLE:
-        if (start_pending && bypass_n) begin
+        if (start_pending && released) begin
           start_pending <= 1'b0;
           step <= SETTLE;
           bit_index <= 3'd4;

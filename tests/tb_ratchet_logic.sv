@@ -279,10 +279,13 @@ module tb_ratchet_logic;
       clocks++;
       // dac_en follows cal one clock later
       if (cal && cal_clocks++ > 0) check($countones(dac_en) == 2, "dac_en not at two units during calibration");
+      if (cal && cal_clocks > 2) check(!bypass_n, "bias bypass open during calibration");
     end
     check(clocks <= 200, $sformatf("calibration took %0d clocks", clocks));
     #1;
     check(!cal, "cal still high with cal_done");
+    for (int i = 0; i < 8 && !bypass_n; i++) after_fall();
+    check(bypass_n, "bias bypass still closed 8 clocks after cal_done");
     // nearest code: half a step plus one count of the 128-count window
     step1 = TRIM_STEP * r1 / 2 + 1.0 / 128;
     step2 = TRIM_STEP * r2 / 2 + 1.0 / 128;

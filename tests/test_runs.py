@@ -27,7 +27,7 @@ def calibration_columns(trim1=22, trim2=9, start=10, done=190, clocks=300, curre
         "v(cal_start)": VDD * ((cycles > start) & (cycles < start + 2)),
         "v(cal_done)": VDD * (cycles > start + done - 0.5),
         "i(vsupply)": -np.where(cycles > start + done, current, 2 * current),
-        "v(bypass_n)": VDD * (cycles > release),
+        "v(bypass_n)": VDD * ((cycles > release) & ~((cycles > start + 3) & (cycles < start + done + 5))),
     }
     for prefix, code in (("t1", trim1), ("t2", trim2)):
         for bit in range(5):
@@ -58,6 +58,18 @@ def test_calibration_must_start_after_the_bypass_opens():
         runs.summarize_calibration(columns, VDD)
 
 
+def test_calibration_must_reopen_the_bypass_after_done():
+    columns = calibration_columns()
+    columns["v(bypass_n)"] = VDD * (columns["time"] / PERIOD > 6)
+    with pytest.raises(MeasureError, match="bypass"):
+        runs.summarize_calibration(columns, VDD)
+    late = calibration_columns()
+    cycles = late["time"] / PERIOD
+    late["v(bypass_n)"] = VDD * ((cycles > 6) & ~((cycles > 13) & (cycles < 10 + 190 + 12)))
+    with pytest.raises(MeasureError, match="bypass"):
+        runs.summarize_calibration(late, VDD)
+
+
 def test_centre_frequencies_and_error():
     time = np.arange(0, 24e-6, 0.1e-9)
     columns = {"time": time,
@@ -68,3 +80,8 @@ def test_centre_frequencies_and_error():
     assert runs.error_pct(found[2]) == pytest.approx(-3, abs=0.01)
     with pytest.raises(MeasureError):
         runs.centre_frequencies(columns, 20e-6)
+
+
+def test_calibration_without_power_window():
+    found = runs.summarize_calibration(calibration_columns(clocks=215), VDD, power=False)
+    assert found == {"trim1": 22, "trim2": 9, "clocks": 190}

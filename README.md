@@ -3,67 +3,75 @@
 ratchet-phase is the telemetry ADC of a power-management chip. It is a second-order continuous-time sigma-delta modulator whose two integrators are the phases of two relaxation current-controlled oscillators (CCOs), built in SKY130 with 1.8 V devices only. It samples rail voltage and load current at 4.096 MHz (OSR 128) for a 16 kHz band, with a target of 70 dB SNDR under 150 uW. Full scale is ±0.5 V differential about a 0.45 V common mode, and the output is a 5-level code from 2 to 6.
 
 ```
-inp,inn ─►[gm]═out1══►(Σ1)─►[cco1]─►[phase1: ring /4, XOR clk]─cpl─►[dac coupling leg]─►(Σ2)─►[cco2]─►[phase2: ring /14, samplers]─s[6:0]─┐
-              ╚═out2 (feedforward, opposite sign)═════════════════════════════════════════▲                                          │
-                             ▲                                                            ▲                                          │
-                             └──── CCO1 legs ◄──[dac: 4 PMOS units]──► CCO2 legs ─────────┘◄── dac_en[3:0] ◄── [logic] ◄──────────────┘
-iref ─►[bias]─► gm, cco1, cco2, dac      trim1 ─► cco1     trim2 ─► cco2     code[2:0], overrange, cal_done ◄── logic
+inp,inn ─►[gm]═out1══►(Σ1)─►[cco1]─cco1_out─►[logic: ring /4]─ring0─►[detector: XOR clk]─cpl─►[dac: coupling leg]─►(Σ2)─►[cco2]─cco2_out─►[logic: ring /14, samplers, difference]─┐
+              ╚═out2 (feedforward, opposite sign)══════════════════════════════════════════════════════════▲                                                                       │
+                             ▲                                                                             ▲                                                                       │
+                             └──── CCO1 legs ◄──[dac: 4 PMOS units, standing currents]──► CCO2 legs ───────┘◄── dac_en[3:0] ◄── rotation ◄── code ◄──────────────────────────────────┘
+iref ─►[bias]─► gm, cco1, cco2, dac     trim1 ─► cco1     trim2 ─► cco2     bypass_n ─► cco1, cco2, dac     code[2:0], overrange, cal_done ◄── logic
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet) and names the bench that made it. The command is `signoff run signoff/adc.toml` unless another is given. A blank corner was not run. The limits are the specification's.
-
-Block and quantizer rows, from `signoff run signoff/adc.toml` of 2026-12-20 on the schematic (the run behind `make test`); trim figures are the worst of three mismatch samples:
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` that `make test` ran on 2026-12-20 in a clone of this tree, unless another run is named. Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
 |---|---|---|---|---|---|---|
-| cco_startup, both CCOs at full swing after ramp and reset | at most 20 us | 10.25 | 10.27 | 10.20 | met | startup |
-| quantizer_code, ring codes against counted CCO2 cycles | 0 codes | 0 | 0 | 0 | met | rings |
-| logic_bench, logic testbench failures | 0 | 0 | | | met | logic (Icarus) |
-| logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic (Icarus) |
-| trim_range, reach each way from code 16 | at least 40% | 28.2 | 25.6 | 30.2 | not met | trim |
-| trim_step, largest step between codes | at most 2.5% | 4.69 | 6.72 | 2.90 | not met | trim |
-| cco1_linearity, CCO1 over ±50% of its input range | at most 2.5% span | 0.72 | 4.18 | 0.79 | not met | cco_sweep |
-| gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 38.7 | 36.0 | 40.9 | not met | gm_noise (.noise) |
-| gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 63.2 | 55.0 | 41.7 | not met | gm_dc |
-| gm_distortion (project), HD3 at -3 dBFS | at most -80 dB | -56.8 | -87.8 | -49.1 | not met | gm_hd3 |
-| cco1_noise_factor (project), k_n at the CCO1 node | at most 10 per V | 31.2 | 39.9 | 27.9 | not met | cco1_noise (.noise) |
+| loop_typical, gain error of the sinc2 mean code, trims 15 and 15 as pins | ±5% | 0.98 | | | met | loop |
+| loop_full_scale (project), over-range clocks at +0.5 V | 0 | 0 | | | met | loop |
+| loop_corners, gain error after the trim search | ±20% | 0.98 | -1.87 | 6.00 | met | dc_transfer |
+| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.22 | 0.60 | 1.02 | not met at ff_hot | dc_transfer |
+| dc_offset, reported | | 1.56 | 1.25 | 6.56 | reported | dc_transfer |
+| cco1_calibrated, CCO1 after the logic's calibration | ±3% | 0.57 | 0.50 | 3.10 | not met at ff_hot | calibrate |
+| cco2_calibrated | ±3% | 0.77 | -0.58 | 2.22 | met | calibrate |
+| calibration_time | at most 200 clocks | 194 | 194 | 194 | met | calibrate |
+| power, 64 clocks after cal_done | at most 150 uW | 151.8 | | | not met | calibrate |
+| cco_startup, both CCOs within 2% of settled | at most 20 us | 9.44 | 11.64 | 8.73 | met | startup |
+| trim_range | at least 40% | 33.5 to 33.6 | 34.3 to 34.6 | 32.4 to 32.7 | out of reach | trim |
+| trim_step | at most 2.5% | 2.45 to 2.55 | 2.55 to 2.87 | 2.48 to 2.50 | not met | trim |
+| cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.50 | 0.76 | 1.61 | met | cco_sweep |
+| cco_input_lag (project), CCO input time constant | at most 100 ns | 92.8 | 88.0 | 95.1 | met | cco_input |
+| cco1_noise_factor (project), k_n at the CCO1 node | at most 5 per V | NOISE_TT_KN | NOISE_SS_KN | NOISE_FF_KN | not met | cco1_noise (.noise) |
+| cco1_jitter (project), Schmitt threshold jitter a period | at most 12 ps | NOISE_TT_J | NOISE_SS_J | NOISE_FF_J | not met | cco1_noise (.noise, estimate) |
+| gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 36.8 | 34.2 | 38.8 | met | gm_noise (.noise) |
+| gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 85.7 | 85.9 | 52.7 | met | gm_dc |
+| gm_distortion (project), HD3 at -3 dBFS | at most -80 dB | -70.9 | -79.9 | -67.0 | not met | gm_hd3 |
+| gm_regulator_margin (project), phase margin | at least 45 deg | 68.5 | 74.9 | 59.2 | met | gm_loop |
+| quantizer_code, ring codes against counted CCO2 cycles | 0 | 0 | 0 | 0 | met | rings |
+| cco_output_edge (project), slowest CCO output edge | at most 1.5 ns | 1.07 | 1.10 | 1.15 | met | rings |
+| cco_output_runts (project) | 0 | 0 | 0 | 0 | met | rings |
+| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.92 | 0.72 | 1.08 | not met at ff_hot | dac_charge |
+| dac_unit_match (project), largest unit deviation | at most 1% | 0.0002 | 0.014 | 0.015 | met | dac_charge |
+| logic_bench, logic_reset | 0 | 0 | | | met | logic (Icarus) |
+| model_agreement, sndr, loop_stability | | | | | not built (model) | |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | not built (flow) | |
+
+Both planted faults are caught: ring_without_twist (a patch to the RTL ring) fails quantizer_code, and dac_unit_short (unit 2 of the DAC at m=8) fails dac_unit_match. The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave CALPHASE.
 
 ![CCO trim curves at the three corners](doc/plots/trim_curves.png)
 
-The trim curves above (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. At ss_cold cco2 tops out at 15.3 MHz, below the 16.384 MHz target; at ff_hot both CCOs start at the target at code 0.
+The trim curves (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. cco2 reaches 16.384 MHz at code 31 at ss_cold and within 1.8% of it at code 0 at ff_hot.
 
-Figures printed beside the rows: gm out1 -4.85 / -4.64 / -5.09 uS and out2 +2.63 / +2.52 / +2.76 uS (gm_dc, tt / ss_cold / ff_hot); Schmitt-pair threshold jitter 36.5 / 32.1 / 45.6 ps rms a CCO1 period (cco1_noise, .noise at the switching point).
+The loop coefficients after trim, from the block benches of the same run, are in doc/blocks.md. They hold within 8% at tt and ss_cold and fall by about 20% at ff_hot, where the trim sits at code 0 or 1.
 
-Whole-converter rows, transistor level with the logic in Icarus through d_cosim. Their benches are in benches/converter.toml and run outside CI, because each clock costs about 50 s of CPU (see below):
+### CPU
 
-| Row | Limit | Figure | Status | Run |
-|---|---|---|---|---|
-| loop_typical, slope of the sinc2 mean code from -0.5 to +0.5 FS | ±5% | sinc2 means 3.323 / 4.164 / 5.570 at -0.25 / 0 / +0.25 V (ideal 3.2 / 4 / 4.8); at +0.25 V 81 of 96 clocks in over-range | not met: the first integrator overruns at +0.5 FS, and the -0.25 V run printed a d_cosim error | `make loop`, tt, schematic, 2026-12-20, 49 to 51 s of CPU a clock |
-| loop_corners, dc_linearity, dc_offset | | | not run | `make dc_transfer CORNER=...` |
-| cco1_calibrated, cco2_calibrated, calibration_time, power | | | not run | `make calibrate CORNER=...` |
-| model_agreement, sndr, loop_stability | | | not built | the real-number model |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | | | not built | the logic's OpenROAD flow |
+The whole `signoff run signoff/adc.toml` took 240 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 39 minutes on eight cores while another run shared the machine. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about two hours. The whole converter costs 2.5 to 2.8 s of CPU a clock at 0.5 ns steps (seconds_per_clock of the loop, calibrate and dc_transfer benches), under the 3 s target.
 
-Time of each bench in `make test`, from the last CI reproduction of 2026-12-20 (fresh clone, empty HOME, nothing else running; single-threaded ngspice, eight runs on eight cores, so each run's wall seconds are its CPU seconds; its figures equal those in the tables above):
+| Bench | Runs | CPU, minutes |
+|---|---|---|
+| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | about 65 |
+| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | about 40 |
+| loop | tt: four DC points of 148 clocks | 25 |
+| cco1_noise | 3 corners: .noise and two 5 us transients | about 20 |
+| trim | 3 corners, 3 mismatch samples, 32 codes each | about 20 |
+| cco_sweep | 3 corners: trim search, centre, gain and a 9-point sweep | about 12 |
+| startup | 3 corners: power-up and settled decks | about 12 |
+| rings, dac_charge, cco_input, gm benches, logic | 3 corners each | about 10 |
+| faults | rings at 3 corners on the patched RTL, dac_charge at 3 corners on the patched DAC | about 3 |
 
-| Bench | Runs | Seconds a run | Rows |
-|---|---|---|---|
-| trim | 9: three corners, three mismatch samples | 230 to 330 | trim_range, trim_step |
-| startup | 3 corners | 190 to 490 | cco_startup |
-| rings | 3 corners | 300 to 320 (13 to 14 s a clock, as the bench prints) | quantizer_code |
-| cco_sweep | 3 corners, 6 to 7 ngspice runs each | 180 to 190 | cco1_linearity |
-| cco1_noise | 3 corners | 120 to 150 | cco1_noise_factor |
-| gm_hd3 | 3 corners | 36 to 40 | gm_distortion |
-| gm_dc | 3 corners | 31 to 37 | gm_headroom |
-| gm_noise | 3 corners | 1 to 2 | gm_noise |
-| logic | 1 (Icarus) | 1 | logic_bench, logic_reset |
-| fault ring_without_twist | the rings bench at 3 corners on a patched copy | 289 for the three | quantizer_code must fail |
+The figures for the command benches come from the cpu_seconds and seconds_per_clock that they print; the others are their wall time in that run, which shared the machine and overstates them.
 
-The whole `bash .ci/run` took 19 min 12 s of wall time and 107 min of CPU on eight cores; the spec check's runs took 848 s of it and the fault 289 s. The loop bench, outside CI, costs 49 to 51 s of CPU a clock at tt: its 140 clocks a DC point take about 2 CPU-hours, one process for each of its three points.
-
-The verdict of `signoff run signoff/adc.toml` is SIGNOFF OPEN: every failing item is listed, with its reason, in signoff/pending. Only SIGNOFF PASS is signed off.
+The verdict of `signoff run signoff/adc.toml` is SIGNOFF OPEN: every failing item stands, with its reason, in signoff/pending. Only SIGNOFF PASS is signed off.
 
 ## Set-up, main job and tests
 
@@ -72,28 +80,32 @@ python3 -m pip install -r requirements.txt
 make build
 ```
 
-`make loop` runs the main job, the whole converter at transistor level at the typical corner with its three DC inputs. `make test` runs the tests: pytest, then `signoff run` on every configuration in signoff/, then it prints signoff/pending.
+`make loop` runs the main job, the whole converter at transistor level at the typical corner with its DC inputs. `make test` runs the tests: pytest, then `signoff run` on every configuration in signoff/. `bash .ci/run` does both set-up steps and `make test`, and prints signoff/pending.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command; its last line is the verdict), ngspice 45 with its XSPICE code models and the Icarus bridge for d_cosim, Icarus Verilog 13, GNU make and Python 3.11 with NumPy and pytest. The SKY130 PDK must be in $PDK_ROOT. matplotlib draws the datasheet's plots.
+The project needs these tools on the PATH: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator and g++ (vlnggen builds the logic for d_cosim), Icarus Verilog (the logic testbench), GNU make and Python 3 with NumPy and pytest. The SKY130 PDK must be in $PDK_ROOT. matplotlib draws the datasheet's plots.
+
+Longer runs are make targets: `make calibrate CORNER=...` and `make dc_transfer CORNER=...` run one corner of a whole-converter bench, `make calibrate_phase` runs the second calibration start phase at tt, and `make crossed` runs each block's shortest benches at the crossed corners (benches/crossed.toml).
 
 ## Design
 
-The input transconductor (gm) is a pfet_01v8_lvt pair, each device in its own n-well tied to its source, with split single-device tails and res_high_po degeneration between the sources. A folded cascode with NMOS difference mirrors gives two outputs of opposite sign: out1 (-4.8 uA/V) into CCO1 and the feedforward out2 (+2.6 uA/V) into CCO2. Both CCOs are cross-coupled NMOS Schmitt pairs with diode clamps and a cap_mim_m3_1 timing capacitor. Each adds its signal current, mirrored 1:1 by a degenerated cascode mirror, to a centre current from the bias bank with a 5-bit trim. CCO1 runs at four times the clock. A two-flip-flop twisted ring divides it by four, and its XOR with the clock is the first integrator's phase detector. The XOR steers a coupling current into CCO2. A seven-stage twisted ring counts CCO2 cycles modulo 14, and the logic differences its samples into the code. The code minus two selects that many of four DAC units by natural rotation, each with a leg into each CCO. The DAC's CCO2 legs and the coupling leg mirror cco2's trimmed centre current, so the loop coefficients do not move with CCO2's gain after trim.
+The input transconductor (gm) is a pfet_01v8_lvt pair, each device in its own n-well tied to its source, with split single-device tails and res_high_po degeneration. A regulated folded cascode with NMOS difference mirrors gives two outputs of opposite sign: out1 into CCO1 and the feedforward out2 into CCO2. Both CCOs are cross-coupled NMOS Schmitt pairs with diode clamps and a cap_mim_m3_1 timing capacitor. Each adds its signal current, through a degenerated mirror, to a centre current from the bias bank. The 5-bit trim switches units of the centre sink and of the mirror output together, so a trim that restores the centre frequency also restores the CCO's gain from its input.
 
-The samplers take the rings on the rising edge of clk, and the logic acts on the falling edge, so the loop delay is half a clock. The nominal loop values are in doc/blocks.md with every block's ports. The noise transfer function is NTF(z) = (1 - z^-1)^2 / (1 - 1.219 z^-1 + 0.448 z^-2), from a = 0.30, g = 0.76, c = 0.45 and b = 0.55. The ideal DC transfer is a mean code of 4 + 3.2 V^-1 x (v(inp) - v(inn)).
+CCO1 runs at four times the clock. The logic divides it by four in a twisted ring, and the detector XORs the ring's output with the clock, which gives the first integrator's phase as a duty cycle. That duty steers a coupling current into CCO2. A seven-stage twisted ring in the logic counts CCO2 cycles modulo 14, and the logic differences its samples into the code. The code minus two selects that many of four DAC units by natural rotation, each with a leg into each CCO. The DAC also carries the coupling leg and the standing currents (1 uA into CCO1, 2 uA into CCO2) that keep both signal mirrors conducting.
 
-Calibration, started by a rising edge on cal_start, shorts the gm inputs, holds two DAC units on and the coupling at half, and finds both trims at once by binary search. Each of the five steps counts both CCOs over 32 clocks and keeps its bit while the count is 129 or less. cal_done rises 193 clocks after the start in the logic testbench.
+The rings are sampled on the rising edge of clk, and the logic acts on the falling edge, so the loop delay is half a clock. The noise transfer function is NTF(z) = (1 - z^-1)^2 / (1 - 1.219 z^-1 + 0.448 z^-2), from a = 0.30, g = 0.76, c = 0.45 and b = 0.55. The ideal DC transfer is a mean code of 4 + 3.2 V^-1 x (v(inp) - v(inn)). doc/blocks.md gives every block's ports and the loop coefficients measured at each corner.
 
-A few choices depart from the plan. CCO1 and CCO2 are two cells (cco1, cco2) of one design, because their core currents differ (20 and 6 uA) and only CCO1 will be drawn. The coupling leg sits in the DAC with the units it matches. The whole-converter benches (loop, calibrate, dc_transfer) run each DC point and each calibration as its own ngspice process, because one clock of the whole converter costs about 50 s of CPU. Every deck in which a CCO clocks kit flip-flops limits the step to 0.2 ns: the kit netlists carry no junction capacitance, and larger steps jump across the handover of their latches (doc/failures.md).
+After reset the logic holds the bias filters' bypass closed for 32 clocks. Calibration, started by a rising edge on cal_start, shorts the gm inputs, holds two DAC units on and the coupling at half, closes the bypass again and finds both trims at once by binary search. Each of the five steps counts both CCOs over 32 clocks and keeps its bit while the count is at most 128 plus half a trim step. cal_done rises about 193 clocks after the start.
+
+In simulation the logic is compiled by Verilator and runs inside ngspice through d_cosim. Every deck that feeds the converter or its trims steps at 0.5 ns with `.options klu xtrtol=7`, because a CCO's mean frequency depends on the step (doc/failures.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and adc_core.spice, which wires them |
-| rtl/ | the logic in SystemVerilog and its d_cosim wrapper |
+| rtl/ | the logic in SystemVerilog, its d_cosim wrapper and its ngspice subcircuit |
 | benches/ | ngspice decks and deck fragments |
 | ratchet/ | measurements and command benches (Python) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, test inputs (cases/) and planted faults (faults/) |
-| doc/ | blocks and ports, the design review, design failures |
+| doc/ | blocks and ports, the design review, revision 3 of the architecture, design failures |

@@ -1,12 +1,12 @@
 # Blocks and ports
 
-Every analog block is one subcircuit in circuits/, listed as a leaf cell in signoff/adc.toml. circuits/adc_core.spice wires them with their wire loads and is not listed. The logic is rtl/ratchet_logic.sv, simulated inside ngspice through d_cosim (rtl/logic.spice). All levels and currents below are at the typical corner unless a range is given. Currents are positive in the direction named.
+Every analog block and cell is one subcircuit in circuits/, listed as a leaf cell in signoff/adc.toml. circuits/adc_core.spice wires bias, gm, cco1, cco2, dac and detector with their wire loads and is not listed. The logic is rtl/ratchet_logic.sv. It holds the two twisted rings, their samplers and the clock gate of the CCO1 calibration counter, and each control line of the analog core comes straight from one of its outputs. In simulation it runs inside ngspice through d_cosim as a Verilator build (rtl/logic.spice). All levels and currents below are at the typical corner unless a range is given. Currents are positive in the direction named.
 
 ## Signal flow and signs
 
-A positive differential input (inp above inn) lowers the current that gm sends into CCO1 and raises the feedforward current into CCO2. CCO1 slows, its phase falls behind four times the clock phase, the XOR duty cycle rises, CCO2 speeds up and the code rises. More DAC units then restore CCO1's current. The loop locks on the slope of the XOR where a CCO1 lead lowers the duty cycle, and it finds that slope by itself.
+A positive differential input (inp above inn) lowers the current that gm sends into CCO1 and raises the feedforward current into CCO2. CCO1 slows, its phase falls behind four times the clock phase, the XOR duty cycle rises, CCO2 speeds up and the code rises. More DAC units then restore the current into CCO1. The loop locks on the slope of the XOR where a CCO1 lead lowers the duty cycle, and it finds that slope by itself.
 
-The CCO2 samplers take the twisted ring on the rising edge of clk. The logic registers the samples on the falling edge and switches the DAC from there, so the loop delay is half a clock period. The DAC is non-return-to-zero over one clock period.
+The logic samples both rings on the rising edge of clk. It registers the samples on the falling edge and switches the DAC from there, so the loop delay is half a clock period. The DAC is non-return-to-zero over one clock period.
 
 ## Nominal loop values
 
@@ -14,8 +14,9 @@ The CCO2 samplers take the twisted ring on the rising edge of clk. The logic reg
 |---|---|
 | clock | 4.096 MHz |
 | CCO centre frequency after trim | 16.384 MHz |
-| CCO1 core current / mean input current | 20 uA / 3 uA |
-| CCO2 core current / mean input current | 6 uA / 2.5 uA |
+| CCO1 core current / mean input current | 20 uA / 4 uA |
+| CCO2 core current / mean input current | 6 uA / 4.5 uA |
+| standing current into CCO1 / CCO2 | 1 uA / 2 uA |
 | DAC unit, CCO1 leg / CCO2 leg | 1.5 uA / 0.67 uA |
 | coupling current (XOR high) | 2.3 uA |
 | gm into CCO1 (out1) | -4.8 uA/V, ±2.4 uA at ±0.5 V |
@@ -23,7 +24,34 @@ The CCO2 samplers take the twisted ring on the rising edge of clk. The logic reg
 | a, g, c, b | 0.30, 0.76, 0.45, 0.55 |
 | ideal DC transfer | mean code = 4 + 3.2 V^-1 x (v(inp) - v(inn)) |
 
-The ideal DC transfer puts full scale (±0.5 V) at ±1.6 of the ±2 DAC units that the code range gives.
+The mean input currents include the standing currents. CCO1's is two DAC units and 1 uA. CCO2's is two units, half the coupling current and 2 uA. The ideal DC transfer puts full scale (±0.5 V) at ±1.6 of the ±2 DAC units that the code range gives.
+
+The loop coefficients are computed from block runs as follows, with f_clk the clock frequency, I_unit1 and I_unit2 the unit currents of the DAC's CCO1 and CCO2 legs and I_cpl the coupling current:
+
+| Coefficient | Definition |
+|---|---|
+| a | K1 I_unit1 / f_clk |
+| c | K2 I_unit2 / f_clk |
+| g | K2 I_cpl / (2 f_clk) |
+| b | K2 gm2 I_unit1 / (gm1 f_clk) |
+
+K1 and K2 are the CCOs' gains in Hz per ampere at the in pin after trim, which the cco_sweep bench measures at the code its trim search finds (cco1_gain_mhz_per_ua and cco2_gain_mhz_per_ua), and gm1 and gm2 are the gm's two transconductances from the gm_dc bench. g carries a factor of one half because the XOR duty cycle moves by one half per cycle of first-integrator state. The unit currents are the dac_charge bench's steps of the CCO1 and CCO2 legs, and I_cpl is the coupling leg's design value of 2.33 uA, which no bench measures alone.
+
+### Loop coefficients from block runs
+
+From the cco_sweep, dac_charge and gm_dc benches of the `signoff run signoff/adc.toml` behind the README's results, schematic.
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| K1 after trim, MHz/uA | 0.790 | 0.845 | 0.696 |
+| K2 after trim, MHz/uA | 2.611 | 2.852 | 2.060 |
+| I_unit1 / I_unit2, uA | 1.462 / 0.650 | 1.450 / 0.645 | 1.479 / 0.658 |
+| a | 0.282 | 0.299 | 0.251 |
+| c | 0.415 | 0.449 | 0.331 |
+| g | 0.744 | 0.812 | 0.587 |
+| b | 0.505 | 0.547 | 0.403 |
+
+The coefficients hold within 8% of each other at tt and ss_cold but fall by about 20% at ff_hot. There the trim sits at code 0 or 1, and the CCOs' frequency is not proportional to their current: the gain after trim is 15% (cco1) and 25% (cco2) below 16.384 MHz over the core current (cco_sweep prints cco1_gain_error_pct and cco2_gain_error_pct), against the ±10% the plan allows. The converter still converts at ff_hot, with its first integrator reaching 0.85 cycle at +0.25 V (dc_transfer bench), and its DC offset is 6.5% of full scale.
 
 ## bias
 
@@ -31,11 +59,13 @@ The ideal DC transfer puts full scale (±0.5 V) at ±1.6 of the ±2 DAC units th
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
 | iref | in | 1 uA into the pin | bench reference |
-| icco1 | out | 1.0 uA out of the pin | centre-current reference of cco1 (into its ib) |
-| icco2 | out | 0.5 uA out of the pin | centre-current reference of cco2 |
+| icco1 | out | 1.0 uA out of the pin | centre reference of cco1 (into its ib) |
+| icco2 | out | 0.5 uA out of the pin | centre reference of cco2 (into its ib) |
 | igmn | out | 0.5 uA out of the pin | NMOS bias of gm (into its ibn) |
-| idac | in | 0.5 uA into the pin | PMOS bias of the DAC's CCO1 legs (from dac ib) |
+| idac | in | 2 uA into the pin | reference of the DAC (from dac ib) |
 | igmp | in | 0.5 uA into the pin | PMOS bias of gm (from gm ibp) |
+
+The reference enters a cascoded NMOS diode of w=8 l=8, whose cascode gate is taken from a res_high_po shift of 0.12 V. NMOS legs of 0.5 uA units (w=4 l=8) sink idac, igmp and the current of a pfet_01v8_lvt input diode, which in turn sets the PMOS legs for icco1, icco2 and igmn. Each leg has a res_high_po degeneration of about 0.15 V, which sets the noise its consumer sees. The idac leg is four units, because the 20 pF of DAC gate area must slew and settle inside the bypass hold.
 
 ## gm
 
@@ -44,71 +74,118 @@ The ideal DC transfer puts full scale (±0.5 V) at ±1.6 of the ±2 DAC units th
 | ibp | out | 0.5 uA out of the pin | into bias igmp |
 | ibn | in | 0.5 uA into the pin | from bias igmn |
 | inp, inn | in | 0.2 to 0.7 V each | differential input, 0.45 V common mode |
-| cal | in | logic | high shorts the input pair's gates |
+| cal | in | logic | high disconnects inn and shorts the input pair's gates to inp |
 | out1 | out | -4.8 uA/V x (v(inp) - v(inn)), zero mean | into the CCO1 input node, 0.45 to 0.95 V |
 | out2 | out | +2.6 uA/V x (v(inp) - v(inn)), zero mean | into the CCO2 input node, 0.45 to 0.95 V |
 
+The input pair is two pfet_01v8_lvt devices of w=1000 l=5, each in an n-well tied to its source, with res_high_po degeneration between the sources for a pair transconductance of 5.7 uS. Each source has a single-device tail of w=1000 l=8 at 11 uA in weak inversion. NMOS sinks of 15 uA fold the drain currents into regulated cascodes, whose gates are driven by small common-source amplifiers, and into PMOS diodes of 57 units. Self-cascoded copies of 24 and 13 units and NMOS flips of l=20 form the differences out1 (k1 = 24/57) and out2 (k2 = 13/57).
+
 ## cco1 and cco2
 
-Both are the same relaxation oscillator, sized for their core currents. cco2 also has icopy.
+Both are the same relaxation oscillator, sized for their core currents.
 
 | Port | Direction | Value | Function |
 |---|---|---|---|
-| ib | in | 1.0 uA (cco1), 0.5 uA (cco2) into the pin | centre-current reference |
-| in | in | 0 to 8 uA (cco1), 0 to 6 uA (cco2) into the pin, node at 0.45 to 0.95 V | signal current, mirrored 1:1 into the core |
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| ib | in | 1.0 uA (cco1), 0.5 uA (cco2) into the pin | centre reference, from bias |
+| in | in | 4 uA (cco1), 4.5 uA (cco2) mean into the pin, node at 0.45 to 0.95 V | signal and standing current, mirrored into the core |
 | t0 to t4 | in | logic, t4 the MSB | trim code, high adds current |
-| rst_n | in | logic | low closes the power-up bypass across the centre-current gate filter |
-| icopy | in | about 1.0 uA into the pin at code 16 (cco2 only) | replica of cco2's trimmed centre current, for the DAC's CCO2 legs and the coupling leg |
-| out | out | rail to rail | oscillator clock to phase1 or phase2 |
+| bypass_n | in | logic | low closes the bypass across the centre-gate filter |
+| out | out | rail to rail | CCO clock to the logic, loaded with 30 fF (cco1) or 35 fF (cco2) in adc_core |
 
-The frequency at code 16, with the mean input current, is placed about 3% above 16.384 MHz at the typical corner, because the diode clamps move the swing further at the fast corner than at the slow one. One trim step is designed to about 2.4% of the code-16 frequency. The centre-current gate is filtered by back-to-back diodes, with a pole far below 100 Hz. A transmission gate across the filter is closed while rst_n is low, so the gate settles in microseconds after power-up.
+The ib current flows through a res_high_po series resistor into the centre reference diode. The cascodes of the centre sinks have their gates on ib, which sits 70 mV above the diode and keeps the sinks saturated at ss_cold. In cco1 the diode is five 200 nA units (w=2 l=2), degenerated by 0.1 V. In cco2 it is 33 units of 15.2 nA (w=0.5 l=19), undegenerated and deep in weak inversion. The centre sinks are built of the same unit as the diode, and the diode voltage reaches them through a filter of back-to-back pfet_01v8 diodes with the pole far below 100 Hz. A pfet_01v8_lvt switch (w=2 l=0.35) with its well on the unfiltered side bypasses the filter while bypass_n is low. The cascodes and the comparator tail are driven from the unfiltered side to keep the core's swing and the trim steps off the filtered gate.
+
+The in pin is the diode of the signal mirror, 73 fingers of w=1 l=4 with 0.1 V degeneration in cco1 and 63 fingers in cco2. The output fingers of the mirror sit straight on the timing nodes. The centre sink and the mirror output are each built of a fixed part and five binary bits. The fixed part is 24 units a side in cco1 and 22 in cco2, and bit k adds 2^k units a side to both. The centre and mirror devices of a bit are switched together by one NMOS at the foot of their resistors. An open bit therefore keeps its junctions on the timing node, and the trim scales the signal gain with the centre current. In cco2 the centre bits have no resistors and sit on the switch directly.
+
+| Quantity | cco1 | cco2 |
+|---|---|---|
+| centre current and mirror gain at code c, relative to code 16 | (24 + c) / 40 | (22 + c) / 38 |
+| mirror gain at code 16 | 80 / 73 = 1.10 | 76 / 63 = 1.21 |
+| Schmitt pair, two devices a side | w=10 l=0.25 | w=3 l=0.25 |
+| cap_mim_m3_1, two halves | 8.54 x 8.54 um each | 4.5 x 4.5 um each |
+| clamps, two a side | w=4 l=0.5 | w=1.2 l=0.5 |
+| comparator tail | 1 uA | 0.5 uA |
+
+The Schmitt pair is cross-coupled nfet_01v8_lvt, each device in an isolated p-well tied to its source. The two capacitor halves have their bottom plates on opposite sides. In cco1 the capacitor places code 16 about 5% above 16.384 MHz at tt. In cco2 it is centred between the reach of the slow and the fast corner. The drains of the pair are clamped by diode-connected nfet_01v8_lvt devices from vdd, each with its body on the clamped node, and pulled up by res_high_po resistors. A differential comparator reads one drain against the other and drives out through two inverters. The first inverter is long (l=0.5) to limit crowbar current on the slow comparator edge.
+
+The in pin carries a standing current from the DAC, 1 uA into cco1 and 2 uA into cco2. It keeps the signal mirror conducting at any code and XOR state and with inputs up to 150% of full scale.
 
 ## dac
 
-The coupling leg is drawn with the DAC units, which it matches, and phase1 drives its switch.
-
 | Port | Direction | Value | Function |
 |---|---|---|---|
-| ib | out | 0.5 uA out of the pin | into bias idac |
-| itrk | out | cco2's icopy current out of the pin | CCO2-leg and coupling reference |
-| en0 to en3 | in | logic | unit k steers into out1 and out2 when high, into a dump when low |
-| cpl | in | logic | coupling leg into out2 when high |
-| rst_n | in | logic | low closes the power-up bypass across the CCO1-leg gate filter |
-| out1 | out | 1.5 uA for each unit on | into the CCO1 input node |
-| out2 | out | 0.67 x itrk for each unit on, plus 2.3 x itrk while cpl is high | into the CCO2 input node |
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| ib | out | 2 uA out of the pin | into bias idac |
+| en0 to en3 | in | logic | unit k steers into out1 and out2 when high, into the dumps when low |
+| cpl | in | detector | coupling leg into out2 when high, into the dump when low |
+| bypass_n | in | logic | low closes the bypass across the CCO1-side gate filter |
+| out1 | out | 1 uA plus 1.5 uA for each unit on | into the CCO1 input node |
+| out2 | out | 2 uA plus 0.667 uA for each unit on, plus 2.33 uA while cpl is high | into the CCO2 input node |
 
-## phase1
+The reference is twelve pfet_01v8_lvt units of w=1.5 l=18 carrying the 2 uA of ib, which gives 1/6 uA a unit at about 0.25 V of overdrive. All legs are built of the same unit. A res_high_po of about 100 kohm between the unit gate (ga) and ib puts the cascode gates 0.2 V below ga. The CCO1 side takes its gate from gf, a copy of ga filtered by back-to-back pfet_01v8 diodes with the pole far below 100 Hz. A pfet_01v8_lvt switch (w=2 l=0.35) bypasses that filter while bypass_n is low.
+
+| Leg | Units | Current | Gate | Steered by | Into |
+|---|---|---|---|---|---|
+| CCO1 leg, one a unit | 9 | 1.5 uA | gf | en0 to en3 | out1 or dump |
+| CCO2 leg, one a unit | 4 | 0.667 uA | ga | en0 to en3 | out2 or dump |
+| coupling | 14 | 2.33 uA | ga | cpl | out2 or dump |
+| standing, CCO1 | 6 | 1 uA | gf | always on | out1 |
+| standing, CCO2 | 12 | 2 uA | ga | always on | out2 |
+
+A switched leg flows at all times and is steered by a pair of pfet_01v8_lvt switches of l=0.35, driven by its control and a local inverter. The switches are w=0.5 on the CCO1 legs and w=1 on the CCO2 legs and the coupling leg. The dumps are NMOS diodes (w=8 l=8 on the CCO1 side, w=6 l=4 on the CCO2 side) to give a leg a node like a CCO input whichever way it is steered. The coupling leg is drawn with the DAC units, which it matches.
+
+## detector
 
 | Port | Direction | Function |
 |---|---|---|
-| rst_n | in | low resets the ring and samplers |
-| cco1 | in | CCO1 clock |
+| vdd, vss | supply | |
+| ring0 | in | divided CCO1, from the logic |
 | clk | in | sample clock |
 | cal | in | high puts clk in place of the XOR, which holds the coupling at half |
-| cpl | out | XOR of the divided CCO1 with clk, or clk during calibration, to the dac |
-| rs0, rs1 | out | the two ring bits sampled on the rising edge of clk |
-| cco1_clk | out | CCO1 clock for the calibration counter, gated off while cal is low |
+| cpl | out | ring0 XOR clk while cal is low, clk while cal is high, to the coupling leg of the DAC |
 
-## phase2
+The detector is an xor2 cell followed by a mux2 cell. Both are transistors with junction areas rather than logic gates, because the XOR's duty cycle is the first integrator's readout.
 
-| Port | Direction | Function |
+| Cell | Ports | Circuit |
 |---|---|---|
-| rst_n | in | low resets the ring and samplers |
-| cco2 | in | CCO2 clock |
-| clk | in | sample clock |
-| s0 to s6 | out | the seven ring bits sampled on the rising edge of clk |
+| xor2 | vdd vss a b y | transmission gates on b select a or its complement, and an inverter restores the output (y = a XOR b) |
+| mux2 | vdd vss a0 a1 s y | transmission gates select a1 while s is high and a0 while it is low, and two inverters drive y |
+
+All devices are l=0.15. The last inverter of mux2 (w=0.84 and 1.68) is sized for the DAC's coupling switch.
 
 ## logic
 
 | Port | Direction | Function |
 |---|---|---|
-| clk, rst_n | in | rst_n is asynchronous and active low |
+| clk | in | sample clock, 4.096 MHz |
+| rst_n | in | asynchronous, active low |
 | cal_start | in | a rising edge starts one calibration |
-| cco1_clk | in | counted during calibration |
-| s[6:0], rs[1:0] | in | ring samples |
-| dac_en[3:0] | out | DAC units, two on during reset and calibration |
+| cco1, cco2 | in | CCO clocks (cco1_out, cco2_out of adc_core) |
+| ring0 | out | first bit of the divide-by-four ring, to the detector |
+| dac_en[3:0] | out | DAC units, 0011 after reset and two on during calibration |
 | cal | out | high during calibration |
-| trim1[4:0], trim2[4:0] | out | trim codes, 16 after reset |
-| code[2:0] | out | CCO2 cycles in the last clock, 2 to 6 |
-| overrange | out | a slip of the first integrator was seen |
+| trim1[4:0], trim2[4:0] | out | trim codes of cco1 and cco2, 16 after reset |
+| code[2:0] | out | CCO2 cycles in the last clock, 2 to 6, 4 after reset |
+| overrange | out | a slip of the first integrator was seen, cleared after QUIET_CLOCKS clocks without one |
 | cal_done | out | trims final |
+| bypass_n | out | low closes the filter bypasses in cco1, cco2 and dac |
+
+| Constant | Value | Use |
+|---|---|---|
+| BYPASS_CLOCKS | 32 | falling clock edges from reset to the first bypass release |
+| SETTLE_CLOCKS | 4 | settling before each count window, and the bypass hold after calibration |
+| WINDOW_CLOCKS | 32 | count window of each trim bit |
+| READ_CLOCKS | 2 | clocks from the end of a window to the read of both counts |
+| TARGET_COUNT | 128 | count of a CCO at 16.384 MHz over one window |
+| HALF_STEP_256 | 3 | half a trim step, in 256ths of the code-16 count |
+| QUIET_CLOCKS | 16 | slip-free clocks before overrange falls |
+
+A two-stage twisted ring clocked by the rising edge of cco1 divides CCO1 by four (states 00, 01, 11, 10), and its first bit leaves as ring0. A seven-stage twisted ring clocked by cco2 counts CCO2 cycles modulo 14, with one bit moving on each edge. Each ring is a separate clock domain with the asynchronous reset from rst_n. The samplers take both rings on the rising edge of clk. Only the bit in motion can go metastable, and it resolves to a neighbouring state that the next difference corrects.
+
+The other registers run on the falling edge of clk. The number of CCO2 ring bits that changed since the last sample is the count of CCO2 cycles, clamped to 2 to 6. The code minus two selects that many DAC units as a run rotated by a pointer, which advances modulo 4 by the number of units. During calibration two units are selected, still rotating. The sampled divide-by-four state gives the first integrator's position modulo four CCO1 cycles. A move of two states from the last sample or from the reference is a slip. The reference is taken from the first sample after reset or calibration and again at each slip. overrange then rises and code is held at 2 if CCO1 ran fast (a low input) or at 6, while the DAC follows the live code. The flag falls after QUIET_CLOCKS clocks without a slip, and the reference is taken again.
+
+A rising edge of cal_start, synchronised to clk, starts one calibration, and an edge that arrives before the first bypass release waits for it. Both trims start at 16, and the bits are decided from 4 down to 0. Each bit takes 38 clocks (SETTLE_CLOCKS, a count window of WINDOW_CLOCKS, then READ_CLOCKS), and cal is high for 190 clocks. CCO2 is counted by summing the differenced samples. CCO1 is counted by a counter clocked by cco1 through a clock gate whose latch is transparent only while cco1 is low, so the gated clock cannot glitch. The gate follows cal and keeps the counter idle outside calibration. The window is synchronised into the counter's domain, and the count is read two clocks (488 ns) after the window closes, which is more than three CCO1 periods at 0.4 times the centre frequency. A bit is kept while 256 x count is at most 128 x 256 plus HALF_STEP_256 times the first window's count at code 16. The limit lies half a step above the target to make the search end on the nearest code. cal_done rises as cal falls, with the final trims.
+
+bypass_n is low from reset and rises on the 32nd falling clock edge. It falls again on the first falling edge after cal rises, stays low while cal is high and rises on the fifth falling edge after cal falls (SETTLE_CLOCKS of hold and one register). Each trim change kicks the filtered centre gates, and an open filter would hold the kick for milliseconds. Calibration waits for the first release only.
+
+For simulation, rtl/ratchet_cosim.v packs the ports into one 5-bit input and one 22-bit output vector, most significant bit first, because vlnggen reorders separate ports. rtl/logic.spice splits the vectors into single-bit pins (en0 to en3, t1_0 to t1_4, t2_0 to t2_4, code0 to code2) around the d_cosim instance of the Verilator build. The inputs pass an adc_bridge with one threshold at half the corner's supply and 10 ps delay, and the outputs leave through a dac_bridge at the corner's supply with 100 ps edges. Every converter deck uses `.options klu xtrtol=7` and 0.5 ns steps.

@@ -79,4 +79,50 @@ With a 0.2 to 0.7 V input at 1.62 V the lvt pair's gate-source voltage moves 0.4
 
 Found while looking at the fault above, in a startup run at tt that saved cco1's inner nodes (12 us, same deck). While rst_n is low the bypass ties the filtered gate ng to the reference diode ib, so the bias bank's small current has to charge the gates of all the long centre and trim devices as well as its own. At the end of the 10 us reset ib had reached only 0.6 V, and ng followed it. When the bypass lets go, ib rises to 0.82 V within about 1 us but ng stays at 0.59 V, and the back-to-back diodes, with 0.23 V across them, close that gap over milliseconds. cco1 then runs at a steady 6.1 MHz at tt from 11 to 25 us, where its code-16 frequency with settled currents and the same inputs is about 17 MHz (trim bench). Its period changes when the bypass lets go, which is why the intact cell's start time is 10.25 us.
 
-The startup bench judges only that the periods are steady, so cco_startup is met while the centre current is wrong. The loop and calibration decks start from the operating point and do not see it. Still open: the bypass must hold until ib has settled (from the logic, a count of clocks after reset, or a faster charge of the gate), and the startup bench must also check each CCO's frequency against its settled value. It is listed in signoff/pending as startup_centre_settling.
+The startup bench judged only that the periods were steady, so cco_startup was met while the centre current was wrong. The logic now holds the bypass for 32 clocks after reset, and the startup bench judges each CCO's frequency against its settled value (next entries).
+
+## DAC bias slewed for 20 us after the supply ramp
+
+With the fix above, the startup bench at tt still gave 24 us (the end of the record): cco1 settled toward -2.4% of its settled frequency with a 3 to 4 us time constant and cco2 was still 0.7% away at 24 us. A rerun that saved the bias nodes showed the CCO references settled by 5 us, but the DAC's gate (idac) falling from 1.29 V at 3 us to 0.84 V at 24 us. The DAC's units present about 20 pF of gate, its 0.5 uA reference could only slew it, and the bypass release at 17.7 us froze the filtered CCO1-leg gate before it had arrived. The reference now runs at 2 uA (twelve units, bias leg m=4), which costs 2.7 uW, and start_us fell to 9.2 us at tt (startup bench, schematic).
+
+## res_high_po mult does not divide the resistance
+
+Two attempts built wider resistors as one instance with mult: the trim bits (mult = 2^k) collapsed the trim to a 6% range (trim bench, three corners), and the DAC's bias leg with mult=4 resistors gave 0.7 uA for 2 uA. In the kit's model mult only scales the mismatch of the sheet and head resistance, so each instance keeps the resistance of one segment. Every resistor is now one instance whose length gives its value.
+
+## Trim bits not binary
+
+The second-round CCOs stepped by 2.5 to 2.67% at codes that are multiples of four and by 2.1% elsewhere (trim bench, tt, schematic): bits 0 and 1 were about 4% weak against the larger bits. Their 0.35 um resistors had been sized with an effective width of w - 0.001, where the kit model narrows resistors under 0.69 um by a further 0.0672 (0.69 - w). Every bit is now sized with the model's effective width, and the bits of one CCO use one resistor width, so the steps at tt lie between 2.2 and 2.5% without a pattern.
+
+## Trim changes kick the filtered centre gates
+
+A probe of the second-round CCOs with the filter open (tt) moved the trim from 8 to 16 and saw ng drop 14 mV against its reference diode, about 10% of the centre current, as the switched sinks took their channel charge from the filtered gate. With the filter open the kick stays for milliseconds, so the trim that calibration finds would not hold. The logic now closes the bias bypass while cal is high and for 4 clocks after it, and the logic testbench checks both.
+
+## First-round CCO input too slow for the loop
+
+The first redesign of the CCOs for trim-scaled mirrors (units of w=2 l=20 everywhere) met the trim rows better but put about 36 pF on the mirror input, and the cco_input bench gave input time constants of 902 ns (cco1) and 769 ns (cco2) against 57 and 38 ns for the landed cells. In the converter the loop oscillated with the first integrator over the whole XOR range, and a behavioural model of the loop showed that an input pole beyond about 1.5 us destabilises it. Its calibrate run also found cco1 15% fast after calibration, because the filtered gate drifted about 40 mV as the core started (the cascode gates sat on it) and drooped when the bypass opened. The second round uses w=1 l=4 mirror fingers with 0.1 V degeneration, cascode gates on the unfiltered reference, and the project row cco_input_lag (100 ns). It gives 95 ns (cco1) and 73 ns (cco2) at tt.
+
+## Trim reach and step
+
+A step of at most 2.5% and a reach of ±40% cannot both be had with five bits (design review, first table, case 1). The trim must also span each CCO's corner spread: cco2's code-16 frequency moves by a factor of 2.0 between ss_cold and ff_hot, and 31 steps of 2.5% span a factor of about 2.1 once the frequency's curvature in current is counted. Three recorded attempts (trim bench, schematic, worst of three mismatch samples, tt / ss_cold / ff_hot):
+
+| Attempt | trim_range, % | trim_step, % |
+|---|---|---|
+| first landing, kit-width binary devices | 28.2 / 25.6 / 30.2 | 4.69 / 6.72 / 2.90 |
+| first round of trim-scaled mirrors, l=20 units | 24.6 to 33.6 | 2.40 to 2.51 |
+| second round, binary bits, 24 and 22 fixed units | 33.6 / 34.4 / 32.4 | 2.48 / 2.67 / 2.52 |
+
+In the third, cco2 at ff_hot reaches 16.16 to 16.44 MHz at code 0 and at ss_cold 16.66 to 16.85 MHz at code 31, so a larger step would be needed for more reach. The reach that calibration needs is kept, and trim_step stays unmet at its best figure.
+
+## CCO1 node noise far above its budget
+
+The second-round cco1 gave k_n = 288 per V at tt (cco1_noise bench, .noise, schematic), against the project row's 5 and the landed cell's 31. Its contributions at 3 kHz were led by the bias bank's devices and cco1's own reference diode, which the filtered centre gate should have kept out. Attempts, each in the .noise deck of the bench at tt:
+
+| Attempt | k_n, per V |
+|---|---|
+| as built: cascode gates on ib, centre units w=2 l=2, filter diodes l=1 | 288 |
+| filter diodes l=20 and centre units w=8 l=8 | 286 |
+| and cascode gates on the filtered node ng | 51 |
+| and cascodes w=4 l=1, eight fingers a side | 26 |
+| centre units back to w=2 l=2, cascodes kept | 55 |
+
+With the cascode gates on ng, cco1 drifted after the bias bypass opened and was still more than 2% from its settled frequency at the end of the startup bench (21 us at tt and at ss_cold), as the first-round cells had: the core's swing couples into the filtered gate through the cascodes, and nothing but the filter holds it. The w=8 l=8 units also put about 60 pF on ng, which the 1 uA reference slews for some 40 us after the supply ramp. cco_startup was already met, so the cell keeps its cascode gates on ib and its w=2 l=2 units, at 288 per V. Reaching 5 per V needs a centre sink whose output resistance holds at ss_cold, or a separately filtered and held cascode bias, with the start-up shown again. cco1_noise_factor and cco1_jitter stay unmet and are listed in signoff/pending.
