@@ -131,13 +131,13 @@ print pullup_density son_density soff_density
 
 * free copy, first without and then with the drain noise
 save v(xt.s1) v(xt.s2)
-tran 100p 5.5u 0.5u 100p
+tran 50p 5.5u 0.5u 50p
 let ramp = v(xt.s1)-v(xt.s2)
 wrdata quiet.txt ramp
 alterparam son = $son_value
 alterparam soff = $soff_value
 reset
-tran 100p 5.5u 0.5u 100p
+tran 50p 5.5u 0.5u 50p
 let ramp = v(xt.s1)-v(xt.s2)
 wrdata noisy.txt ramp
 .endc

@@ -45,7 +45,7 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | model_agreement, sndr, loop_stability | | | | | not built (model) | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | not built (flow) | |
 
-Both planted faults are caught: ring_without_twist (a patch to the RTL ring) fails quantizer_code, and dac_unit_short (unit 2 of the DAC at m=8) fails dac_unit_match. The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave CALPHASE.
+Both planted faults are caught: ring_without_twist (a patch to the RTL ring) fails quantizer_code, and dac_unit_short (unit 2 of the DAC at m=8) fails dac_unit_match. The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave the same trims (15 and 15) after 194 clocks, CCO1 at +0.57% and CCO2 at +0.77%.
 
 ![CCO trim curves at the three corners](doc/plots/trim_curves.png)
 
