@@ -12,7 +12,7 @@ iref ─►[bias]─► gm, cco1, cco2, dac     trim1 ─► cco1     trim2 ─�
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` that `make test` ran on 2026-12-20 in a clone of this tree, unless another run is named. Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` that `bash .ci/run` ran on 2026-12-20 in a fresh clone of this tree with an empty HOME, unless another run is named. Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
 |---|---|---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | trim_step | at most 2.5% | 2.45 to 2.55 | 2.55 to 2.87 | 2.48 to 2.50 | not met | trim |
 | cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.50 | 0.76 | 1.61 | met | cco_sweep |
 | cco_input_lag (project), CCO input time constant | at most 100 ns | 92.8 | 88.0 | 95.1 | met | cco_input |
-| cco1_noise_factor (project), k_n at the CCO1 node | at most 5 per V | NOISE_TT_KN | NOISE_SS_KN | NOISE_FF_KN | not met | cco1_noise (.noise) |
-| cco1_jitter (project), Schmitt threshold jitter a period | at most 12 ps | NOISE_TT_J | NOISE_SS_J | NOISE_FF_J | not met | cco1_noise (.noise, estimate) |
+| cco1_noise_factor (project), k_n at the CCO1 node | at most 5 per V | 288 | 306 | 287 | not met | cco1_noise (.noise) |
+| cco1_jitter (project), Schmitt threshold jitter a period | at most 12 ps | 22.7 | 28.6 | 19.6 | not met | cco1_noise (.noise, estimate) |
 | gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 36.8 | 34.2 | 38.8 | met | gm_noise (.noise) |
 | gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 85.7 | 85.9 | 52.7 | met | gm_dc |
 | gm_distortion (project), HD3 at -3 dBFS | at most -80 dB | -70.9 | -79.9 | -67.0 | not met | gm_hd3 |
@@ -51,27 +51,27 @@ Both planted faults are caught: ring_without_twist (a patch to the RTL ring) fai
 
 The trim curves (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. cco2 reaches 16.384 MHz at code 31 at ss_cold and within 1.8% of it at code 0 at ff_hot.
 
+Each block's shortest benches were also run once, outside CI, at the crossings of the specification's ranges (`make crossed`: ss_cold with low-resistance, low-capacitance passives; ff_hot at 1.62 V; ff_hot with high passives). Start-up, the quantizer, the gm regulator, CCO1's linearity and the DAC's matching hold there. gm_headroom (22.5 mV), gm_noise (46.2 uVrms), cco_input_lag (102 ns), dac_charge_error (1.11 fC) and trim_step (2.65%) miss at one crossing or two, and are listed in signoff/pending.
+
 The loop coefficients after trim, from the block benches of the same run, are in doc/blocks.md. They hold within 8% at tt and ss_cold and fall by about 20% at ff_hot, where the trim sits at code 0 or 1.
 
 ### CPU
 
-The whole `signoff run signoff/adc.toml` took 240 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 39 minutes on eight cores while another run shared the machine. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about two hours. The whole converter costs 2.5 to 2.8 s of CPU a clock at 0.5 ns steps (seconds_per_clock of the loop, calibrate and dc_transfer benches), under the 3 s target.
+The whole `bash .ci/run` took 243 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 42 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about two hours. The whole converter costs 2.1 to 2.4 s of CPU a clock at 0.5 ns steps (seconds_per_clock of the loop, calibrate and dc_transfer benches), under the 3 s target.
 
 | Bench | Runs | CPU, minutes |
 |---|---|---|
-| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | about 65 |
-| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | about 40 |
-| loop | tt: four DC points of 148 clocks | 25 |
-| cco1_noise | 3 corners: .noise and two 5 us transients | about 20 |
-| trim | 3 corners, 3 mismatch samples, 32 codes each | about 20 |
-| cco_sweep | 3 corners: trim search, centre, gain and a 9-point sweep | about 12 |
-| startup | 3 corners: power-up and settled decks | about 12 |
-| rings, dac_charge, cco_input, gm benches, logic | 3 corners each | about 10 |
-| faults | rings at 3 corners on the patched RTL, dac_charge at 3 corners on the patched DAC | about 3 |
+| cco1_noise | 3 corners: .noise and two 5 us transients with injected drain noise at 50 ps steps | about 60 |
+| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | about 55 |
+| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | about 32 |
+| trim | 3 corners, 3 mismatch samples, 32 codes each | about 24 |
+| loop | tt: four DC points of 148 clocks | 20 |
+| startup | 3 corners: power-up and settled decks | about 20 |
+| cco_sweep | 3 corners: trim search, centre, gain and a 9-point sweep | about 17 |
+| rings, dac_charge, cco_input, gm benches, logic | 3 corners each | about 11 |
+| faults | rings at 3 corners on the patched RTL, dac_charge at 3 corners on the patched DAC | about 5 |
 
-The figures for the command benches come from the cpu_seconds and seconds_per_clock that they print; the others are their wall time in that run, which shared the machine and overstates them.
-
-The verdict of `signoff run signoff/adc.toml` is SIGNOFF OPEN: every failing item stands, with its reason, in signoff/pending. Only SIGNOFF PASS is signed off.
+The figures for loop, dc_transfer and calibrate come from the cpu_seconds and seconds_per_clock that they print; the others are the wall time of their runs in that reproduction, summed over runs, with about one ngspice process a core.
 
 ## Set-up, main job and tests
 
