@@ -6,10 +6,9 @@
 .param trise=0.5n
 .param tstep=0.5n
 
-* ngspice holds trtol at 1 whenever XSPICE devices are present; xtrtol gives it back
 * The step limit sets the error of each CCO switching instant: a CCO reads
 * 0.13% fast at 0.5 ns against a 0.25 ns run, 0.8% at 1 ns and 2.9% at 2 ns.
-.options klu xtrtol=7
+.options klu
 
 * supply through the pad
 * the converter decks start from the operating point, because a ramp drives the

@@ -79,7 +79,7 @@ cload_en2 en2 0 8f
 cload_en3 en3 0 8f
 
 * the converter's step settings
-.options klu xtrtol=7
+.options klu
 .tran {tstep} {t_stop} 0 {tstep}
 
 .control

@@ -24,7 +24,7 @@ xlogic vdd 0 clk rst_n cal_start cco1_out cco2_out idle_ring0 idle_en0 idle_en1 
 + idle1_0 idle1_1 idle1_2 idle1_3 idle1_4 idle2_0 idle2_1 idle2_2 idle2_3 idle2_4
 + idle_code0 idle_code1 idle_code2 idle_overrange idle_done bypass_n logic
 
-.options klu xtrtol=7
+.options klu
 .tran 0.5n {t_stop} 0 0.5n
 
 .control

@@ -23,3 +23,7 @@ aout [d_ring0 d_en3 d_en2 d_en1 d_en0 d_cal d_t1_4 d_t1_3 d_t1_2 d_t1_1 d_t1_0 d
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 .ends logic
+
+* ngspice holds trtol at 1 whenever XSPICE devices are present, so every deck that
+* includes the logic gets xtrtol here
+.options xtrtol=7
