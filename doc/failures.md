@@ -28,7 +28,7 @@ The first whole loop bench that ran to the end (make loop, tt, schematic, trims 
 
 The cause was found in a rerun of the same netlist at +0.25 V (tt, 44 clocks, xtrtol=7 and the 0.2 ns step limit, with ammeters in a copy of adc_core on the gm outputs, the DAC outputs and both CCO inputs). The gm and the DAC delivered their budgets: out1 -1.21 uA and out2 +0.66 uA (4.85 and 2.63 uS), DAC units 1.45 uA on the CCO1 side and the coupling leg about 2.3 uA. The CCOs did not. A fit of each clock's CCO cycles against its mean input current gave 0.757 MHz/uA for cco1 (plan 0.819) but 1.32 MHz/uA for cco2, against the plan's 2.73 (16.384 MHz over a 6 uA core), with 13.4 MHz of cco2's frequency coming from its centre current alone. g, c and b, which are all cco2's gain times a current, were therefore about half their design values. At full XOR duty the coupling lifted cco2 only to 4.8 cycles a clock, while +0.25 V needed about 5.0 (2.97 DAC units, from the 1.45 uA unit and the 4.85 uS gm, and cco1's centre at trim 15). cco1 ran at 3.75 to 4.0 cycles a clock throughout, so the first integrator fell about a quarter cycle every clock and slipped.
 
-The fix is in the CCO itself. Each CCO's signal mirror is now built of the same units as its centre sink and switched by the same trim bits, so the gain from its input after trim is the plan's (16.384 MHz over 20 uA for cco1, over 6 uA for cco2). The trim and cco_sweep benches print it at every corner, and the loop bench converts +0.5 V with no over-range clock allowed (project row loop_full_scale).
+The fix is in the CCO itself. Each CCO's signal mirror is now built of the same units as its centre sink and switched by the same trim bits, so the gain from its input after trim is the plan's (16.384 MHz over 20 uA for cco1, over 6 uA for cco2). The trim and cco_sweep benches print it at every corner, and the loop bench converts +0.5 V with no over-range clock allowed (project row loop_full_scale). In the CI reproduction of 2026-12-20 (schematic, tt, trims 15 and 15) loop_typical gave 0.98% and the +0.5 V point had no over-range clock.
 
 ## The project's own ring cells also miscounted at the converter's steps
 
@@ -125,4 +125,14 @@ The second-round cco1 gave k_n = 288 per V at tt (cco1_noise bench, .noise, sche
 | and cascodes w=4 l=1, eight fingers a side | 26 |
 | centre units back to w=2 l=2, cascodes kept | 55 |
 
+These are from the schematic.
+
 With the cascode gates on ng, cco1 drifted after the bias bypass opened and was still more than 2% from its settled frequency at the end of the startup bench (21 us at tt and at ss_cold), as the first-round cells had: the core's swing couples into the filtered gate through the cascodes, and nothing but the filter holds it. The w=8 l=8 units also put about 60 pF on ng, which the 1 uA reference slews for some 40 us after the supply ramp. cco_startup was already met, so the cell keeps its cascode gates on ib and its w=2 l=2 units, at 288 per V. Reaching 5 per V needs a centre sink whose output resistance holds at ss_cold, or a separately filtered and held cascode bias, with the start-up shown again. cco1_noise_factor and cco1_jitter stay unmet and are listed in signoff/pending.
+
+## CCO gain after trim low at ff_hot
+
+The trim scales the signal mirror with the centre current, so a CCO's gain after trim should stay at 16.384 MHz over its core current. At ff_hot, where calibration ends at code 0 to 2, the cco_sweep bench measured the gain after trim 15% low for cco1 and 25% low for cco2 (CI reproduction, schematic), against about 4% at tt and ss_cold. The frequency of these cells is not proportional to their current, so a scaled current gives less than a scaled gain. The loop coefficients a, c, g and b fall by about 20% there (doc/blocks.md), the first integrator follows the input to 0.85 cycle, the DC offset is 6.6% FS and dc_linearity is 1.02% FS against 1%. cco1 also calibrated to +3.10% at ff_hot. No fix is made yet, and both rows are in signoff/pending.
+
+## Power over 150 uW
+
+The calibrate bench at tt measured 151.8 uW over 64 clocks after calibration (CI reproduction, schematic). The gm draws 35.2 uA against its 26 uA line, which its distortion fixes cost, and the DAC reference now runs at 2 uA to settle inside the bias hold (2.7 uW). No saving is made yet, and power is in signoff/pending.
