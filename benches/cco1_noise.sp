@@ -1,15 +1,8 @@
-ratchet-phase cco1 core-current noise and schmitt threshold jitter, estimated from .noise
-
 * xn is fed by the bias bank and the dac with two units on and its standing current, at code 16.
 *   its pair is held off and both source nodes are tied to a mean ramp voltage, so the tie
 *   sources carry the core current and .noise gives its in-band density
 * xf is held with one drain pulled up and off, which gives the noise current density at an off drain
-* xt runs free; its threshold jitter comes from a transient with those densities injected
-*   at its drains, against the same transient without them (ratchet.cco_noise reads both)
-* ngspice devices are silent in a transient, so both figures are estimates from .noise
-
-.param ts=100p
-.param son=0 soff=0
+* the densities go to benches/cco1_jitter.sp, whose transients ratchet.cco_noise compares
 
 vsupply vdd 0 {vdd}
 
@@ -69,24 +62,6 @@ vf_s1 xf.s1 0 0.9
 vf_s2 xf.s2 0 0.9
 hf_off off 0 vf_d2 1
 
-* xt free, loaded by the logic's clock pins and route
-iib_t 0 ibt 1u
-rib_t ibt 0 1g
-iin_t 0 int 4u
-rin_t int 0 1g
-xt vdd 0 ibt int t0 t1 t2 t3 t4 byp outt cco1
-cw_outt outt 0 30f
-cw_int int 0 25f
-
-* drain noise: unit white sequences scaled by the density of the drain's present state
-vw1 w1 0 dc 0 trrandom(2 {ts} 0 1 0)
-vw2 w2 0 dc 0 trrandom(2 {ts} 0 1 0)
-bn1 vdd xt.d1 i = v(w1)*sqrt(({son}*(v(xt.d2) > v(xt.d1)) + {soff}*(v(xt.d1) >= v(xt.d2)))/(2*{ts}))
-bn2 vdd xt.d2 i = v(w2)*sqrt(({son}*(v(xt.d1) > v(xt.d2)) + {soff}*(v(xt.d2) >= v(xt.d1)))/(2*{ts}))
-
-* start the free copy off balance
-.ic v(xt.d1)=1.0
-
 * thermometer: the open-circuit noise of a resistor is 4kTR
 rtherm therm 0 1meg
 
@@ -125,21 +100,5 @@ noise v(off) iref lin 5 10meg 30meg
 let pullup_density = onoise_total^2/20meg
 let soff_density = 1.65*pullup_density
 let son_density = pullup_density + 2*2*1.602e-19*$core
-set soff_value = "$&soff_density"
-set son_value = "$&son_density"
 print pullup_density son_density soff_density
-
-* free copy, first without and then with the drain noise
-save v(xt.s1) v(xt.s2)
-tran 50p 5.5u 0.5u 50p
-let ramp = v(xt.s1)-v(xt.s2)
-wrdata quiet.txt ramp
-alterparam son = $son_value
-alterparam soff = $soff_value
-reset
-tran 50p 5.5u 0.5u 50p
-let ramp = v(xt.s1)-v(xt.s2)
-wrdata noisy.txt ramp
 .endc
-
-.end

@@ -1,10 +1,12 @@
-import os
 import re
 import sys
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ratchet import cco_jitter, measure
+from ratchet import cco_jitter, measure, runs, spice
+
+BENCHES = spice.ROOT / "benches"
 
 # groups of the noise at the cco1 node, by instance path in benches/cco1_noise.sp
 GROUPS = [
@@ -67,17 +69,26 @@ def logged_value(text, name):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        log = (folder / "run.log").read_text()
-    except OSError as error:
-        raise measure.MeasureError(str(error)) from None
-    shares = split(device_densities(read_raw(folder / "contributions.raw")), logged_value(log, "fourkt_core"))
+    header, netlist, folder = spice.signoff_files()
+    log = spice.run("noise", spice.inline(BENCHES / "cco1_noise.sp"), folder, header, netlist).log
+    fourkt_core = logged_value(log, "fourkt_core")
+    measure.print_figure("kn_per_v", logged_value(log, "kn_per_v"))
+    shares = split(device_densities(read_raw(Path(folder) / "contributions.raw")), fourkt_core)
     for group, share in shares.most_common():
         print(f"k_n from the {group}: {share:.3f} per V at 3 kHz")
     measure.print_figure("kn_dac_per_v", shares["dac"])
-    quiet = cco_jitter.edges(folder / "quiet.txt")
-    noisy = cco_jitter.edges(folder / "noisy.txt")
+
+    densities = {"son": logged_value(log, "son_density"), "soff": logged_value(log, "soff_density")}
+    deck = spice.inline(BENCHES / "cco1_jitter.sp")
+
+    def transient(name, values):
+        place = Path(folder) / name
+        place.mkdir(exist_ok=True)
+        spice.run(name, runs.with_params(deck, **values), place, header, netlist)
+        return cco_jitter.edges(place / "ramp.txt")
+
+    with ThreadPoolExecutor(2) as pool:
+        quiet, noisy = pool.map(transient, ("quiet", "noisy"), ({"son": 0, "soff": 0}, densities))
     for lag in (1, 2, 8):
         print(f"walk over {lag} periods: {cco_jitter.walk_ps(quiet, noisy, lag):.2f} ps a period")
     measure.print_figure("jitter_ps", cco_jitter.walk_ps(quiet, noisy))
@@ -86,6 +97,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
-        print(f"cco_noise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    except (measure.MeasureError, spice.SimulationError) as error:
+        sys.exit(f"cco1_noise: {error}")

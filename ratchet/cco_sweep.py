@@ -20,6 +20,7 @@ LOADS = {"cco1": "30f", "cco2": "35f"}
 SCALES = np.linspace(0.5, 1.5, 9)
 GAIN_STEP_AMPS = 1e-6
 CYCLES = 100
+SEARCH_CYCLES = 40
 SETTLE = 0.5e-6
 STEP = "1n"
 
@@ -49,18 +50,18 @@ def trim_search(frequency_at):
     return code
 
 
-def span_for(frequency):
-    """Simulated time for the settling plus a margin over CYCLES periods at a frequency not below the one given."""
+def span_for(frequency, cycles=CYCLES):
+    """Simulated time for the settling plus a margin over the cycles at a frequency not below the one given."""
     if not frequency > 0:
         raise measure.MeasureError(f"no usable frequency estimate: {frequency}")
-    return SETTLE + 1.1 * (CYCLES + 2) / frequency
+    return SETTLE + 1.1 * (cycles + 2) / frequency
 
 
-def frequency_of(path, column, threshold):
-    """Mean frequency over every rising edge after settling, at least CYCLES periods."""
+def frequency_of(path, column, threshold, cycles=CYCLES):
+    """Mean frequency over every rising edge after settling, at least the given periods."""
     columns = measure.read_columns(path, ["time", column])
     return measure.frequency_from_crossings(columns["time"], columns[column], threshold, start=SETTLE,
-                                            least=CYCLES + 1)
+                                            least=cycles + 1)
 
 
 def gain_mhz_per_ua(below, above):
@@ -105,15 +106,16 @@ def main():
     def run_codes(name, codes, points):
         spice.run(name, bench(vdd, codes, points), folder, header, netlist)
 
-    # both searches advance together, one deck a bit
+    # both searches advance together, one deck a bit; a step only has to fall on the right side of
+    # half a trim step, so it needs fewer cycles than the figures below
     codes = {cell: 0 for cell in cells}
     first = {}
     for bit in range(4, -1, -1):
         trial = {cell: codes[cell] | (1 << bit) for cell in cells}
         name = f"search_{bit}"
-        run_codes(name, trial, [(1.0, 0.0, span_for(0.7 * estimate[0]), f"{name}.txt")])
+        run_codes(name, trial, [(1.0, 0.0, span_for(0.7 * estimate[0], SEARCH_CYCLES), f"{name}.txt")])
         for index, cell in enumerate(cells, 1):
-            frequency = frequency_of(folder / f"{name}.txt", f"v(out{index})", vdd / 2)
+            frequency = frequency_of(folder / f"{name}.txt", f"v(out{index})", vdd / 2, SEARCH_CYCLES)
             found[cell][trial[cell]] = frequency
             print(f"{cell} search code {trial[cell]}: {frequency / 1e6:.4f} MHz")
             count = window_count(frequency)

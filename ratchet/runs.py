@@ -14,6 +14,10 @@ POWER_FROM = 4
 POWER_CLOCKS = 64
 CALIBRATION_CLOCKS = 200
 REOPEN_CLOCKS = 8
+# a search step only has to fall on the right side of half a trim step, so 40 cycles do; the centre after
+# calibration is judged over 100
+SEARCH_STOP = 5.5e-6
+SEARCH_CYCLES = 40
 COLUMNS = ["time", "v(clk)", "v(xcore.cpl)", "v(inp)", "v(inn)", "v(overrange)", "v(bypass_n)", *codes.BITS]
 
 
@@ -112,20 +116,22 @@ def summarize_calibration(columns, vdd, power=True):
     return found
 
 
-def centre_run(folder, header, netlist, trim1, trim2, name="centre_run", start=1e-6):
+def centre_run(folder, header, netlist, trim1, trim2, name="centre_run", start=1e-6, stop=9.5e-6, cycles=100):
     """Both CCOs' frequencies at the given trims under the calibration conditions, on the reduced deck."""
     folder = Path(folder) / name
     folder.mkdir(exist_ok=True)
-    body = with_params(spice.inline(BENCHES / "centre_run.sp"), trim1=trim1, trim2=trim2)
+    body = with_params(spice.inline(BENCHES / "centre_run.sp"), trim1=trim1, trim2=trim2, t_stop=f"{stop:.4g}")
     spice.run(name, body, folder, header, netlist)
-    return centre_frequencies(measure.read_columns(folder / "centre_wave.txt", ["time", "v(cco1_out)", "v(cco2_out)"]), start)
+    columns = measure.read_columns(folder / "centre_wave.txt", ["time", "v(cco1_out)", "v(cco2_out)"])
+    return centre_frequencies(columns, start, cycles)
 
 
-def centre_frequencies(columns, start):
+def centre_frequencies(columns, start, cycles=100):
     frequencies = {}
     for cco in (1, 2):
         wave = columns[f"v(cco{cco}_out)"]
-        frequencies[cco] = measure.frequency_from_crossings(columns["time"], wave, 0.5 * np.max(wave), start=start, least=101)
+        frequencies[cco] = measure.frequency_from_crossings(columns["time"], wave, 0.5 * np.max(wave), start=start,
+                                                            least=cycles + 1)
     return frequencies
 
 
@@ -135,7 +141,8 @@ def trim_search(folder, header, netlist):
 
     def frequencies(codes):
         if codes not in found:
-            run = centre_run(folder, header, netlist, *codes, name=f"search_{codes[0]:02d}_{codes[1]:02d}")
+            run = centre_run(folder, header, netlist, *codes, name=f"search_{codes[0]:02d}_{codes[1]:02d}",
+                             stop=SEARCH_STOP, cycles=SEARCH_CYCLES)
             found[codes] = (run[1], run[2])
         return found[codes]
 

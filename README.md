@@ -98,6 +98,8 @@ After reset the logic holds the bias filters' bypass closed for 32 clocks. Calib
 
 In simulation the logic is compiled by Verilator and runs inside ngspice through d_cosim. Every deck that feeds the converter or its trims steps at 0.5 ns with `.options klu xtrtol=7`, because a CCO's mean frequency depends on the step (doc/failures.md).
 
+A deck run by hand must use the .spiceinit that signoff writes (build/signoff/adc/spice/.spiceinit, or the one under a `signoff sim` run's folder) in its working folder. Without its `ngbehavior=hsa` the same reduced deck read CCO2 4% slow at tt.
+
 ## Layout of the repository
 
 | Folder | Contents |
