@@ -41,8 +41,9 @@ bn2 vdd xt.d2 i = v(w2)*sqrt(({son}*(v(xt.d1) > v(xt.d2)) + {soff}*(v(xt.d2) >= 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xt.s1) v(xt.s2)
+save v(xt.s1) v(xt.s2) v(xt.d1)
 tran 50p 5.5u 0.5u 50p
 let ramp = v(xt.s1)-v(xt.s2)
 wrdata ramp.txt ramp
+wrdata drain.txt v(xt.d1)
 .endc

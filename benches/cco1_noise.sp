@@ -50,16 +50,19 @@ vhold_d2 xn.d2 0 0.9
 hsum1 sum1 0 vhold_s1 1
 hsum2 sum2 sum1 vhold_s2 1
 
-* xf held with drain 2 near vdd and its clamp and pair device off
+* xf held with drain 2 near vdd and its clamp and pair device off. drain 1 sits at the on
+* drain's level from the quiet transient, which biases the cross-coupled pull-up of drain 2 as
+* in the oscillator, and source 2 with it, so pair device 2 stays off
+.param d_on=1.2
 iib_f 0 ibf 1u
 rib_f ibf 0 1g
 iin_f 0 inf 4u
 rin_f inf 0 1g
 xf vdd 0 ibf inf t0 t1 t2 t3 t4 byp outf cco1
-vf_d1 xf.d1 0 0.9
+vf_d1 xf.d1 0 {d_on}
 vf_d2 xf.d2 0 {vdd-0.05}
 vf_s1 xf.s1 0 0.9
-vf_s2 xf.s2 0 0.9
+vf_s2 xf.s2 0 {d_on}
 hf_off off 0 vf_d2 1
 
 * thermometer: the open-circuit noise of a resistor is 4kTR

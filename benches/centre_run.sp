@@ -56,6 +56,6 @@ save v(cco1_out) v(cco2_out)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 wrdata centre_wave.txt v(cco1_out) v(cco2_out)
 .endc

@@ -32,6 +32,6 @@ save v(cco1_out) v(cco2_out) v(bypass_n)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 wrdata startup_wave.txt v(cco1_out) v(cco2_out) v(bypass_n)
 .endc

@@ -20,14 +20,14 @@ xrnpfeed2 rnpfeed_2 rnpfeed_3 vss sky130_fd_pr__res_high_po_0p35 l=49.28
 xrnpfeed3 rnpfeed_3 rnpfeed_4 vss sky130_fd_pr__res_high_po_0p35 l=49.28
 xrnpfeed4 rnpfeed_4 rnpfeed_5 vss sky130_fd_pr__res_high_po_0p35 l=49.28
 xrnpfeed5 rnpfeed_5 vss vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xndac_cas idac iref ndac_mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xndac ndac_mid ngate ndac_src vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ 2 uA, so the dac's 20 pF of gates slew and settle inside the bypass hold
-xrndac0 ndac_src rndac_1 vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xrndac1 rndac_1 rndac_2 vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xrndac2 rndac_2 rndac_3 vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xrndac3 rndac_3 rndac_4 vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xrndac4 rndac_4 rndac_5 vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xrndac5 rndac_5 vss vss sky130_fd_pr__res_high_po_0p35 l=11.65
+xndac_cas idac iref ndac_mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xndac ndac_mid ngate ndac_src vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ 1 uA settles the dac's 20 pF of gates 4 us before the bypass opens at ss_cold
+xrndac0 ndac_src rndac_1 vss sky130_fd_pr__res_high_po_0p35 l=24.19
+xrndac1 rndac_1 rndac_2 vss sky130_fd_pr__res_high_po_0p35 l=24.19
+xrndac2 rndac_2 rndac_3 vss sky130_fd_pr__res_high_po_0p35 l=24.19
+xrndac3 rndac_3 rndac_4 vss sky130_fd_pr__res_high_po_0p35 l=24.19
+xrndac4 rndac_4 rndac_5 vss sky130_fd_pr__res_high_po_0p35 l=24.19
+xrndac5 rndac_5 vss vss sky130_fd_pr__res_high_po_0p35 l=24.19
 xngmp_cas igmp iref ngmp_mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xngmp ngmp_mid ngate ngmp_src vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrngmp0 ngmp_src rngmp_1 vss sky130_fd_pr__res_high_po_0p35 l=49.28

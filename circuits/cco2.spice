@@ -72,16 +72,22 @@ xpa d1 d2 s1 s1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 p
 xpc d1 d2 s1 s1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb d2 d1 s2 s2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpd d2 d1 s2 s2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcap1 s1 s2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ two halves, bottom plates on opposite sides; centred between the slow and fast corners' reach
-xcap2 s2 s1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcap1 s1 s2 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1  $ two halves, bottom plates on opposite sides; centred between the slow and fast corners' reach
+xcap2 s2 s1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 
 * clamps
 xca1 vdd vdd d1 d1 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ body on d1 in an isolated p-well
 xcc1 vdd vdd d1 d1 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xca2 vdd vdd d2 d2 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcc2 vdd vdd d2 d2 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xr1 d1 vdd vss sky130_fd_pr__res_high_po_0p35 l=238
-xr2 d2 vdd vss sky130_fd_pr__res_high_po_0p35 l=238
+xr1 d1 vdd vss sky130_fd_pr__res_high_po_0p35 l=952  $ weak, for start-up only: it keeps the balanced state unstable without taking much of the clamp current
+xr2 d2 vdd vss sky130_fd_pr__res_high_po_0p35 l=952
+
+* pull-ups
+* cross-coupled, so only the off drain is pulled up and the on drain's clamp carries nearly all of the core current.
+* a resistor pull-up took up to 60% of it at ff_hot, and the clamp voltage then moved with the current.
+xpu1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ scaled from cco1 with the clamp
+xpu2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output comparator
 xqt qt ir vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=19 nf=33 ad=4.785 as=4.785 pd=52.14 ps=52.14  $ on ir, not ng, because its drain swings with the comparator

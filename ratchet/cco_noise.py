@@ -1,8 +1,9 @@
 import re
 import sys
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from ratchet import cco_jitter, measure, runs, spice
 
@@ -12,7 +13,7 @@ BENCHES = spice.ROOT / "benches"
 GROUPS = [
     ("bias bank", r"^xbias\."),
     ("dac", r"^xdac\."),
-    ("centre reference", r"^xn\.x(ref|rref|fa|fb|fbyp)\."),
+    ("centre reference", r"^xn\.x(ref|rref|rsh|fa|fb|fbyp|cng|kfa|kfb|kbyp|khold)\."),
     ("centre sinks", r"^xn\.x(c\d[ab]|cf[ab]|rc\d|rcf)\."),
     ("cascodes", r"^xn\.xk[ab]\."),
     ("mirror input", r"^xn\.x(min|rmin)\."),
@@ -68,9 +69,34 @@ def logged_value(text, name):
     return float(found[-1])
 
 
+def on_level(path, start=cco_jitter.START_S, least_swing=0.1):
+    """The on drain's level of the free-running copy: the median of drain 1's samples below mid-swing."""
+    columns = measure.read_columns(path, ["time", "v(xt.d1)"])
+    drain = columns["v(xt.d1)"][columns["time"] >= start]
+    if drain.size < 2:
+        raise measure.MeasureError(f"{path}: no drain samples after {start} s")
+    low, high = float(np.min(drain)), float(np.max(drain))
+    if high - low < least_swing:
+        raise measure.MeasureError(f"{path}: drain 1 swings {1e3 * (high - low):.0f} mV, so the copy does not oscillate")
+    return float(np.median(drain[drain < (low + high) / 2]))
+
+
 def main():
     header, netlist, folder = spice.signoff_files()
-    log = spice.run("noise", spice.inline(BENCHES / "cco1_noise.sp"), folder, header, netlist).log
+    deck = spice.inline(BENCHES / "cco1_jitter.sp")
+
+    def transient(name, values):
+        place = Path(folder) / name
+        place.mkdir(exist_ok=True)
+        spice.run(name, runs.with_params(deck, **values), place, header, netlist)
+        return place
+
+    # the quiet run gives the on drain's level, which biases the held copy's pull-up in .noise
+    quiet = transient("quiet", {"son": 0, "soff": 0})
+    d_on = on_level(quiet / "drain.txt")
+    measure.print_figure("on_drain_v", d_on)
+    noise_deck = runs.with_params(spice.inline(BENCHES / "cco1_noise.sp"), d_on=f"{d_on:.4f}")
+    log = spice.run("noise", noise_deck, folder, header, netlist).log
     fourkt_core = logged_value(log, "fourkt_core")
     measure.print_figure("kn_per_v", logged_value(log, "kn_per_v"))
     shares = split(device_densities(read_raw(Path(folder) / "contributions.raw")), fourkt_core)
@@ -79,19 +105,12 @@ def main():
     measure.print_figure("kn_dac_per_v", shares["dac"])
 
     densities = {"son": logged_value(log, "son_density"), "soff": logged_value(log, "soff_density")}
-    deck = spice.inline(BENCHES / "cco1_jitter.sp")
-
-    def transient(name, values):
-        place = Path(folder) / name
-        place.mkdir(exist_ok=True)
-        spice.run(name, runs.with_params(deck, **values), place, header, netlist)
-        return cco_jitter.edges(place / "ramp.txt")
-
-    with ThreadPoolExecutor(2) as pool:
-        quiet, noisy = pool.map(transient, ("quiet", "noisy"), ({"son": 0, "soff": 0}, densities))
+    noisy = transient("noisy", densities)
+    quiet_edges = cco_jitter.edges(quiet / "ramp.txt")
+    noisy_edges = cco_jitter.edges(noisy / "ramp.txt")
     for lag in (1, 2, 8):
-        print(f"walk over {lag} periods: {cco_jitter.walk_ps(quiet, noisy, lag):.2f} ps a period")
-    measure.print_figure("jitter_ps", cco_jitter.walk_ps(quiet, noisy))
+        print(f"walk over {lag} periods: {cco_jitter.walk_ps(quiet_edges, noisy_edges, lag):.2f} ps a period")
+    measure.print_figure("jitter_ps", cco_jitter.walk_ps(quiet_edges, noisy_edges))
 
 
 if __name__ == "__main__":

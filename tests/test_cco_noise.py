@@ -62,3 +62,24 @@ def test_logged_value_takes_the_last_and_fails_when_absent():
     assert cco_noise.logged_value(text, "fourkt_core") == pytest.approx(3.1e-25)
     with pytest.raises(measure.MeasureError):
         cco_noise.logged_value(text, "kn_per_v")
+
+
+def drain_record(tmp_path, low, high):
+    import numpy as np
+    time = np.arange(0, 3e-6, 1e-9)
+    drain = np.where((time // 30e-9) % 2 == 0, low, high) + 0.002 * np.sin(time * 1e9)
+    path = tmp_path / "drain.txt"
+    path.write_text("time v(xt.d1)\n" + "\n".join(f"{t:.12e} {v:.9f}" for t, v in zip(time, drain)) + "\n")
+    return path
+
+
+def test_on_level_is_the_low_plateau_of_drain_one(tmp_path):
+    assert cco_noise.on_level(drain_record(tmp_path, 1.16, 1.75)) == pytest.approx(1.16, abs=0.003)
+    assert cco_noise.on_level(drain_record(tmp_path, 1.415, 1.93)) == pytest.approx(1.415, abs=0.003)
+
+
+def test_on_level_fails_without_a_swing_or_a_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        cco_noise.on_level(drain_record(tmp_path, 1.5, 1.55))
+    with pytest.raises(measure.MeasureError):
+        cco_noise.on_level(tmp_path / "none.txt")

@@ -127,12 +127,84 @@ The second-round cco1 gave k_n = 288 per V at tt (cco1_noise bench, .noise, sche
 
 These are from the schematic.
 
-With the cascode gates on ng, cco1 drifted after the bias bypass opened and was still more than 2% from its settled frequency at the end of the startup bench (21 us at tt and at ss_cold), as the first-round cells had: the core's swing couples into the filtered gate through the cascodes, and nothing but the filter holds it. The w=8 l=8 units also put about 60 pF on ng, which the 1 uA reference slews for some 40 us after the supply ramp. cco_startup was already met, so the cell keeps its cascode gates on ib and its w=2 l=2 units, at 288 per V. Reaching 5 per V needs a centre sink whose output resistance holds at ss_cold, or a separately filtered and held cascode bias, with the start-up shown again. cco1_noise_factor and cco1_jitter stay unmet and are listed in signoff/pending.
+With the cascode gates on ng, cco1 drifted after the bias bypass opened and was still more than 2% from its settled frequency at the end of the startup bench (21 us at tt and at ss_cold), as the first-round cells had: the core's swing couples into the filtered gate through the cascodes, and nothing but the filter holds it. The w=8 l=8 units also put about 60 pF on ng, which the 1 uA reference slews for some 40 us after the supply ramp. A further round put the cascode gates on a node of their own (nb), filtered from ib and bypassed like ng, and held by 1.8 pF of MIM capacitor. Attempts (cco1_noise, .noise, schematic; direct runs used signoff's header):
+
+| Attempt | k_n, per V | Outcome |
+|---|---|---|
+| nb filter, sinks as built | 56.3 / 71.7 / 46.2 | startup met; trim_range 32.1% at ff_hot against 32.4% |
+| 0.2 V degeneration, units w=16 l=1, nb 110 mV above the diode | 16.6 at tt | sinks at 48 to 64 mV of Vds, not saturated |
+| 0.17 V, nb 165 mV above the diode | 20.4 / 24.1 / 18.6 | cco1_linearity 2.98% at ss_cold, cascodes in triode at 1.5 times ib |
+| units w=24 l=1 | 18.2 at tt | startup 24 us at ss_cold, frozen 2.2% slow |
+| 0.12 V, units w=4 l=4, cascodes w=64 | 24.1 / 26.3 / 22.8 | startup fails at tt and ss_cold |
+
+At 3 kHz the signal mirror alone gives about 9.5 per V and the DAC 1.4 to 2.2 per V, which is already over 5. On the centre side the ss_cold headroom at 1.5 times ib caps the degeneration near 0.12 V, and ng can charge about four times the present gate area from 1 uA before the bypass opens at ss_cold. The cell keeps the nb filter with the w=2 l=2 units. cco1_noise_factor stays unmet and is listed in signoff/pending.
 
 ## CCO gain after trim low at ff_hot
 
-The trim scales the signal mirror with the centre current, so a CCO's gain after trim should stay at 16.384 MHz over its core current. At ff_hot, where calibration ends at code 0 to 2, the cco_sweep bench measured the gain after trim 15% low for cco1 and 25% low for cco2 (CI reproduction, schematic), against about 4% at tt and ss_cold. The frequency of these cells is not proportional to their current, so a scaled current gives less than a scaled gain. The loop coefficients a, c, g and b fall by about 20% there (doc/blocks.md), the first integrator follows the input to 0.85 cycle, the DC offset is 6.6% FS and dc_linearity is 1.02% FS against 1%. cco1 also calibrated to +3.10% at ff_hot. No fix is made yet, and both rows are in signoff/pending.
+The trim scales the signal mirror with the centre current, so a CCO's gain after trim should stay at 16.384 MHz over its core current. At ff_hot, where calibration ends at code 0 to 2, the cco_sweep bench measured the gain after trim 15% low for cco1 and 25% low for cco2 (CI reproduction, schematic), against about 4% at tt and ss_cold. The loop coefficients a, c, g and b fell by about 20% there, the DC offset was 6.6% FS and dc_linearity 1.02% FS.
+
+A sweep of frequency against core current (±10% about the searched code) gave a relative gain d ln f / d ln I of 0.81 (cco1) and 0.71 (cco2) at ff_hot, 0.90 and 0.86 at tt. The on drain still sat on its clamp, but the resistor pull-up carried the clamp voltage over R, which left the clamp only 52% of cco1's core current at ff_hot (40% in cco2). The clamp voltage, and with it the ramp, then grew with the current: cco1's ramp grew as I^0.20 at ff_hot and I^0.106 at tt, which accounts for the whole deficit. Attempts (cco1's relative gain at ff_hot / tt / ss_cold, private sweep deck):
+
+| Attempt | Relative gain |
+|---|---|
+| resistor pull-ups twice as long | 0.95 / 1.03 / 1.10, the off drain no longer recovered at ss_cold |
+| three and four times as long | 1.15 and 1.60 at ff_hot, off drain 90 and 150 mV short of vdd |
+| cross-coupled pfet_01v8_lvt pull-ups, w=1, w=2 and w=4 (l=0.35), resistor four times as long | 0.92 and 0.95 at ff_hot, w=4 latched |
+| pull-ups w=2 l=0.5 | cco2's off drain no longer recovered at ss_cold |
+
+The cells keep the w=2 l=0.35 pull-ups in cco1 (w=0.6 in cco2) with a long start-up resistor, and their timing capacitors shrink to 8.06 um and 4.1 um a side to keep code 16 in place. cco_sweep then gave gain errors of -1.3 / +0.5 / +0.3% (cco1) and +1.9 / +3.1 / +0.7% (cco2) at tt / ss_cold / ff_hot on those cells alone (schematic). trim_step at ss_cold rose from 2.87 to 2.92%, because cco2 now follows its current step (1/38) more closely.
+
+## CCO1 threshold jitter
+
+cco1_jitter read 22.7 / 28.6 / 19.6 ps a period (tt / ss_cold / ff_hot) against 12. With the cross-coupled pull-ups the held copy of the cco1_noise bench, which gives the off drain's density, had its drain 1 at 0.9 V, but that node is now the gate of drain 2's pull-up. The bench now takes drain 1's on level from the quiet transient, which it runs first. Attempts, on the jitter transient alone at tt (5 us, seed 1, about ±20% scatter):
+
+| Attempt | Jitter, ps |
+|---|---|
+| cross-coupled w=2 pull-ups, the bench's old bias | 22.6 |
+| w=3 with 100 fF from each drain to vdd | 21.8, relative gain 1.14 at ff_hot |
+| w=2 pull-ups, the pull-up's noise at its real bias | 15.4 (18.8 at ss_cold, 22.9 at ff_hot) |
+
+The on drain's share scales as one over the root of core current times ramp. The core current is held by the power line and the ramp by the ss_cold headroom, where the timing nodes already reach down to 0.37 V. The off drain's share falls only as the pull-up current rises, which the latch at ff_hot bounds. cco1_jitter stays unmet.
 
 ## Power over 150 uW
 
-The calibrate bench at tt measured 151.8 uW over 64 clocks after calibration (CI reproduction, schematic). The gm draws 35.2 uA against its 26 uA line, which its distortion fixes cost, and the DAC reference now runs at 2 uA to settle inside the bias hold (2.7 uW). No saving is made yet, and power is in signoff/pending.
+The calibrate bench at tt measured 151.8 uW over 64 clocks after calibration (CI reproduction, schematic). The gm draws 35.2 uA against its 26 uA line, which its distortion fixes cost, and the DAC reference now runs at 2 uA to settle inside the bias hold (2.7 uW). The DAC reference was then halved to 1 uA, which still settles the unit gates within 1 mV 4 us before the bypass opens at ss_cold, with a w=0.5 bypass switch whose release no longer kicks the CCO2 legs past the 2% band (startup bench at tt, 11.8 us). An operating point of the startup blocks at tt drew 0.94 uA (1.7 uW) less.
+
+## CI over its CPU budget
+
+The CI reproduction of 2026-12-20 (commit 0617c4e) took 236 CPU-minutes against 160. The cpu_seconds that spice.run writes into every command-bench log put dc_transfer at 69 (its trim search 20), calibrate at 33, loop at 23, cco_sweep at 15 and startup at 13. The cco1_noise bench, a plain deck, ran its two 5 us jitter transients at 50 ps steps with the held copies, the bias bank and the DAC still in the circuit, and cost 1178 s at tt. Steps taken, each at tt (schematic):
+
+| Step | CPU before | CPU after |
+|---|---|---|
+| cco1_noise: the transients on the free-running copy alone, in their own deck, both at once after .noise | 1178 s | 196 s |
+| trim searches of dc_transfer and cco_sweep over 40 cycles, figures still over 100 | 300 s (cco_sweep) | 252 s, same codes and figures |
+
+Two more were tried and not kept. Running the DC levels one after another in one deck saves the reset and bias hold at every level but the first, but the first integrator was still settling 10 clocks after the step to +0.25 V (XOR duty 0.73), and that level's sinc2 mean moved by 0.017 code against its own run. reltol at 3e-3 took a fifth off each clock and left a 20-clock run's codes unchanged, but over a whole DC point it moved the +0.25 V mean by 0.05 code and the gain error from 0.98 to 4.3%. With the current and charge of each block set by millivolts on degenerated gates, the default tolerance is kept. The trim bench over 5 periods instead of 10 saved 17% and moved the steps by up to 0.05%, so it was not kept either. The remaining cost, about 175 CPU-minutes, is listed in signoff/pending.
+
+## CCO centres move when the bias filter opens
+
+Calibration holds the bias bypass closed, so the logic trims each CCO with its centre gate ng tied to the reference diode. Rerunning the calibrate bench's reduced deck by hand (tt and ff_hot, calibrated trims, CI reproduction cells) with the bypass held closed and then open gave these CCO frequency errors:
+
+| Corner | cco1 closed | cco1 open | cco2 closed | cco2 open |
+|---|---|---|---|---|
+| tt | -0.69% | +0.56% | +0.24% | +0.64% |
+| ff_hot | +1.46% | +3.09% | +1.60% | +2.16% |
+
+With the filter open ng sat on average 2.8 mV above ir at tt (0.3 to 8.1 mV), and the cascode sources under the core swung by 24 mV. The core's switching couples into the filtered gate, and the two diode-connected devices of the filter, whose wells both sit on ir, conduct unequally and rectify it. Through the 0.1 V degeneration 2.8 mV is about 1.3% of the centre current. This is the 1.5% that cco1_calibrated missed by at ff_hot. A 6.8 pF MOS capacitor on cco1's ng (nfet w=20 l=20, two) brought the step on opening to 0.22% at tt and 0.29% at ff_hot, and start_us stayed at 9.5 us (tt) and 11.5 us (ss_cold) in the startup bench.
+
+## DC points move with the simulator's trajectory
+
+The same DC point at +0.25 V and tt gave sinc2 means of 4.855, 4.872 and 4.906 in three runs that differed only in numerical settings or history, while -0.25 V and 0 V stayed within 0.003 code. Each quarter of the 96 codes moved by the same amount, so the shift is in the mean and not in the sinc2 weighting. dc_linearity and the gain rows are therefore uncertain by about 0.02 code (0.6% FS) from one run, which is as large as the margin at ff_hot.
+
+## DAC charge error at ff_hot
+
+dac_charge_error read 1.08 fC at ff_hot against 1 fC (0.92 at tt). A 16-clock copy of the bench at ff_hot with ammeters on unit 0's cascode, switches and dump split its 1.10 fC three ways. About 0.7 fC came from the cascode drain, which sits one switch drop above whichever node the leg steers to. The shared CCO1 dump sat at 0.71 V while the CCO1 input sat at 0.52 V, so the node fell 0.15 V at every turn-on and its 5 fC/V emptied into the CCO. A dump matched to the CCO input, tried first, could not hold because the shared dump carries 4.5 to 6 uA as the code moves, which is why it gave 1.36 fC. About 0.15 fC came from the switch timing, where the dump switch cut off early on en's rising edge and came back late on its falling edge. The remaining 0.2 fC is the bench's own, because out1 is still settling in the on window. Attempts (unit 0, the debug deck at ff_hot, schematic):
+
+| Attempt | charge1, fC |
+|---|---|
+| as landed (bench: 1.08) | 1.10 |
+| CCO1 cascode narrowed to w=1.5 | 0.70 |
+| and NOR-pair drivers, own dump w=9 l=1 | 0.39 |
+| and own dump w=36 l=4 with 50 kohm, at the CCO1 input's density | 0.30 |
+
+The same on the CCO2 legs completed the fix. The dac_charge bench then gave 0.28 / 0.35 / 0.46 fC at tt / ss_cold / ff_hot, and 0.27, 0.20 and 0.38 fC at the three crossed corners.
