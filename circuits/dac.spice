@@ -1,6 +1,6 @@
 .subckt dac vdd vss ib en0 en1 en2 en3 cpl bypass_n out1 out2
 
-* reference, 2 uA out of ib
+* reference, 1 uA out of ib
 * every leg is built of the same w=1.5 l=18 unit at 1/6 uA, vov about 0.25 V
 xra ra ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=6  $ six units
 xrac ga ib ra vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,99 +14,65 @@ xfbyp gf bypass_n ga ga sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.1
 * unit 0
 xin0 en0_n en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip0 en0_n en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* switch gates from a cross-coupled nor pair, so the switch turning on always leads
-* and the cascode node never floats between the two steering states
-xgon0a go0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgon0b go0 gd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgop0a go0_p en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgop0b go0 gd0 go0_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdn0a gd0 en0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdn0b gd0 go0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdp0a gd0_p en0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdp0b gd0 go0 gd0_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs0a a0a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9  $ 1.5 uA
 xc0a b0a ib a0a vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, to keep the switched node small
-xo0a out1 go0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd0a d0a gd0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo0a out1 en0_n b0a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd0a d0a en0 b0a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * each leg has its own dump, so the dump level does not move with the code
 xu0a d0a d0a r0a vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32  $ cco1 input's density at 3 uA, so the dump sits near the in pin's level
 xr0a r0a vss vss sky130_fd_pr__res_high_po_0p69 l=105.6  $ twice the input's degeneration at half its current
 xs0b a0b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4  $ 0.667 uA
 xc0b b0b ib a0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow like the cco1 leg's
-xo0b out2 go0 b0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd0b d0b gd0 b0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo0b out2 en0_n b0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0b d0b en0 b0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu0b d0b d0b r0b vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ cco2 input's density at 3.5 uA
 xr0b r0b vss vss sky130_fd_pr__res_high_po_0p69 l=245.7  $ the input's degeneration scaled to that density
 
 * unit 1
 xin1 en1_n en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip1 en1_n en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgon1a go1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgon1b go1 gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgop1a go1_p en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgop1b go1 gd1 go1_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdn1a gd1 en1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdn1b gd1 go1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdp1a gd1_p en1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdp1b gd1 go1 gd1_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs1a a1a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9
 xc1a b1a ib a1a vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xo1a out1 go1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd1a d1a gd1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo1a out1 en1_n b1a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1a d1a en1 b1a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xu1a d1a d1a r1a vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
 xr1a r1a vss vss sky130_fd_pr__res_high_po_0p69 l=105.6
 xs1b a1b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xc1b b1b ib a1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1b out2 go1 b1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1b d1b gd1 b1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1b out2 en1_n b1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1b d1b en1 b1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu1b d1b d1b r1b vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xr1b r1b vss vss sky130_fd_pr__res_high_po_0p69 l=245.7
 
 * unit 2
 xin2 en2_n en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip2 en2_n en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgon2a go2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgon2b go2 gd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgop2a go2_p en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgop2b go2 gd2 go2_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdn2a gd2 en2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdn2b gd2 go2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdp2a gd2_p en2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdp2b gd2 go2 gd2_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs2a a2a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9
 xc2a b2a ib a2a vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xo2a out1 go2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd2a d2a gd2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo2a out1 en2_n b2a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd2a d2a en2 b2a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xu2a d2a d2a r2a vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
 xr2a r2a vss vss sky130_fd_pr__res_high_po_0p69 l=105.6
 xs2b a2b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xc2b b2b ib a2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2b out2 go2 b2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2b d2b gd2 b2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2b out2 en2_n b2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2b d2b en2 b2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu2b d2b d2b r2b vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xr2b r2b vss vss sky130_fd_pr__res_high_po_0p69 l=245.7
 
 * unit 3
 xin3 en3_n en3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip3 en3_n en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgon3a go3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgon3b go3 gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgop3a go3_p en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgop3b go3 gd3 go3_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdn3a gd3 en3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdn3b gd3 go3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgdp3a gd3_p en3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdp3b gd3 go3 gd3_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs3a a3a gf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9
 xc3a b3a ib a3a vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xo3a out1 go3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd3a d3a gd3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo3a out1 en3_n b3a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd3a d3a en3 b3a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xu3a d3a d3a r3a vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
 xr3a r3a vss vss sky130_fd_pr__res_high_po_0p69 l=105.6
 xs3b a3b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xc3b b3b ib a3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo3b out2 go3 b3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3b d3b gd3 b3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo3b out2 en3_n b3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3b d3b en3 b3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu3b d3b d3b r3b vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xr3b r3b vss vss sky130_fd_pr__res_high_po_0p69 l=245.7
 

@@ -8,7 +8,7 @@ LEVELS = (-0.25, 0.0, 0.25)
 FULL_SCALE = 0.5
 
 # codes found at tt by the reduced-deck trim search of the dc_transfer bench
-TRIMS = {"trim1": 15, "trim2": 15}
+TRIMS = {"trim1": 16, "trim2": 15}
 
 
 def convert(levels, trims, name, extra=()):

@@ -12,66 +12,65 @@ iref ─►[bias]─► gm, cco1, cco2, dac     trim1 ─► cco1     trim2 ─�
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` that `bash .ci/run` ran on 2026-12-20 in a fresh clone of this tree with an empty HOME, unless another run is named. Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` of 2026-12-21 on commit b9283f9 (33 minutes on eight cores), unless another run is named. That commit's DAC drove its switches from cross-coupled NOR pairs, which were then taken out for their CPU cost, so the dac_charge rows come from `signoff sim` runs of the final DAC on the same day, and the loop rows from a rerun with the trims that the reduced-deck search finds at tt (16 and 15). Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
 |---|---|---|---|---|---|---|
-| loop_typical, gain error of the sinc2 mean code, trims 15 and 15 as pins | ±5% | 0.98 | | | met | loop |
-| loop_full_scale (project), over-range clocks at +0.5 V | 0 | 0 | | | met | loop |
-| loop_corners, gain error after the trim search | ±20% | 0.98 | -1.87 | 6.00 | met | dc_transfer |
-| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.22 | 0.60 | 1.02 | not met at ff_hot | dc_transfer |
-| dc_offset, reported | | 1.56 | 1.25 | 6.56 | reported | dc_transfer |
-| cco1_calibrated, CCO1 after the logic's calibration | ±3% | 0.57 | 0.50 | 3.10 | not met at ff_hot | calibrate |
-| cco2_calibrated | ±3% | 0.77 | -0.58 | 2.22 | met | calibrate |
+| loop_typical, gain error of the sinc2 mean code, trims 16 and 15 as pins | ±5% | 3.37 | | | met | loop (rerun) |
+| loop_full_scale (project), over-range clocks at +0.5 V | 0 | 0 | | | met | loop (rerun) |
+| loop_corners, gain error after the trim search | ±20% | 3.37 | -1.68 | 8.42 | met | dc_transfer |
+| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.017 | 0.018 | 0.065 | met | dc_transfer |
+| dc_offset, reported | | 2.93 | 1.71 | 3.30 | reported | dc_transfer |
+| cco1_calibrated, CCO1 after the logic's calibration | ±3% | -0.45 | 1.59 | -0.32 | met | calibrate |
+| cco2_calibrated | ±3% | 1.43 | 1.33 | 2.86 | met | calibrate |
 | calibration_time | at most 200 clocks | 194 | 194 | 194 | met | calibrate |
-| power, 64 clocks after cal_done | at most 150 uW | 151.8 | | | not met | calibrate |
-| cco_startup, both CCOs within 2% of settled | at most 20 us | 9.44 | 11.64 | 8.73 | met | startup |
-| trim_range | at least 40% | 33.5 to 33.6 | 34.3 to 34.6 | 32.4 to 32.7 | out of reach | trim |
-| trim_step | at most 2.5% | 2.45 to 2.55 | 2.55 to 2.87 | 2.48 to 2.50 | not met | trim |
-| cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.50 | 0.76 | 1.61 | met | cco_sweep |
-| cco_input_lag (project), CCO input time constant | at most 100 ns | 92.8 | 88.0 | 95.1 | met | cco_input |
-| cco1_noise_factor (project), k_n at the CCO1 node | at most 5 per V | 288 | 306 | 287 | not met | cco1_noise (.noise) |
-| cco1_jitter (project), Schmitt threshold jitter a period | at most 12 ps | 22.7 | 28.6 | 19.6 | not met | cco1_noise (.noise, estimate) |
+| power, 64 clocks after cal_done | at most 150 uW | 151.7 | | | not met | calibrate |
+| cco_startup, both CCOs within 2% of settled | at most 20 us | 12.0 | 12.9 | 17.9 | met | startup |
+| trim_range | at least 40% | 33.6 to 33.9 | 34.2 to 34.7 | 33.2 to 33.3 | out of reach | trim |
+| trim_step | at most 2.5% | 2.54 to 2.64 | 2.78 to 2.81 | 2.59 to 2.64 | not met | trim |
+| cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.53 | 0.48 | 0.44 | met | cco_sweep |
+| cco_input_lag (project), CCO input time constant | at most 100 ns | 88.0 | 91.0 | 87.2 | met | cco_input |
+| cco1_noise_factor (project), k_n at the CCO1 node | at most 5 per V | 41.8 | 47.6 | 37.4 | not met | cco1_noise (.noise) |
+| cco1_jitter (project), Schmitt threshold jitter a period | at most 12 ps | 16.9 | 12.4 | 18.2 | not met | cco1_noise (.noise, estimate) |
 | gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 36.8 | 34.2 | 38.8 | met | gm_noise (.noise) |
 | gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 85.7 | 85.9 | 52.7 | met | gm_dc |
 | gm_distortion (project), HD3 at -3 dBFS | at most -80 dB | -70.9 | -79.9 | -67.0 | not met | gm_hd3 |
 | gm_regulator_margin (project), phase margin | at least 45 deg | 68.5 | 74.9 | 59.2 | met | gm_loop |
 | quantizer_code, ring codes against counted CCO2 cycles | 0 | 0 | 0 | 0 | met | rings |
-| cco_output_edge (project), slowest CCO output edge | at most 1.5 ns | 1.07 | 1.10 | 1.15 | met | rings |
+| cco_output_edge (project), slowest CCO output edge | at most 1.5 ns | 1.07 | 1.13 | 1.05 | met | rings |
 | cco_output_runts (project) | 0 | 0 | 0 | 0 | met | rings |
-| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.92 | 0.72 | 1.08 | not met at ff_hot | dac_charge |
-| dac_unit_match (project), largest unit deviation | at most 1% | 0.0002 | 0.014 | 0.015 | met | dac_charge |
+| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.69 | 0.73 | 0.66 | met | dac_charge (final DAC) |
+| dac_unit_match (project), largest unit deviation | at most 1% | 0.021 | 0.031 | 0.003 | met | dac_charge (final DAC) |
 | logic_bench, logic_reset | 0 | 0 | | | met | logic (Icarus) |
 | model_agreement, sndr, loop_stability | | | | | not built (model) | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | not built (flow) | |
 
-Both planted faults are caught: ring_without_twist (a patch to the RTL ring) fails quantizer_code, and dac_unit_short (unit 2 of the DAC at m=8) fails dac_unit_match. The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave the same trims (15 and 15) after 194 clocks, CCO1 at +0.57% and CCO2 at +0.77%.
+Both planted faults are caught: ring_without_twist (a patch to the RTL ring) fails quantizer_code, and dac_unit_short (unit 2 of the DAC at m=8) fails dac_unit_match. The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave the same trims (15 and 15) after 194 clocks, CCO1 at +0.57% and CCO2 at +0.77%, on the cells of 2026-12-20; it was not rerun on the revised cells.
 
 ![CCO trim curves at the three corners](doc/plots/trim_curves.png)
 
-The trim curves (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. cco2 reaches 16.384 MHz at code 31 at ss_cold and within 1.8% of it at code 0 at ff_hot.
+The trim curves (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. At code 31 at ss_cold the CCOs run at 17.3 and 17.7 MHz, and at code 0 at ff_hot at 13.2 and 13.5 MHz, so both reach 16.384 MHz at both ends.
 
-Each block's shortest benches were also run once, outside CI, at the crossings of the specification's ranges (`make crossed`: ss_cold with low-resistance, low-capacitance passives; ff_hot at 1.62 V; ff_hot with high passives). Start-up, the quantizer, the gm regulator, CCO1's linearity and the DAC's matching hold there. gm_headroom (22.5 mV), gm_noise (46.2 uVrms), cco_input_lag (102 ns), dac_charge_error (1.11 fC) and trim_step (2.65%) miss at one crossing or two, and are listed in signoff/pending.
+Each block's shortest benches were also run, outside CI, at the crossings of the specification's ranges (`make crossed`: ss_cold with low-resistance, low-capacitance passives; ff_hot at 1.62 V; ff_hot with high passives), on 2026-12-20 and again on 2026-12-21 for the benches of the revised CCOs and DAC (startup, trim, cco_input, dac_charge). Start-up (12.1 to 17.9 us), the quantizer, the gm regulator, CCO1's linearity and the DAC's charge (0.46 to 0.66 fC) and matching hold there. gm_headroom (22.5 mV), gm_noise (46.2 uVrms), cco_input_lag (100.06 ns) and trim_step (2.59 to 2.69%) miss at one crossing or more, and are listed in signoff/pending.
 
-The loop coefficients after trim, from the block benches of the same run, are in doc/blocks.md. They hold within 8% at tt and ss_cold and fall by about 20% at ff_hot, where the trim sits at code 0 or 1.
+The loop coefficients after trim, from the block benches of the same run, are in doc/blocks.md. They hold within 2.5% at the three corners.
 
 ### CPU
 
-The whole `bash .ci/run` took 243 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 42 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about two hours. The whole converter costs 2.1 to 2.4 s of CPU a clock at 0.5 ns steps (seconds_per_clock of the loop, calibrate and dc_transfer benches), under the 3 s target.
+The `signoff run signoff/adc.toml` above took 234 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 33 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about two hours. The whole converter cost 2.9 to 3.6 s of CPU a clock at 0.5 ns steps in that run (seconds_per_clock of the loop, calibrate and dc_transfer benches, with up to sixteen processes on eight cores). The DAC's NOR-pair drivers added 17% to a clock, measured side by side in a 26-clock run at tt (78 s against 67 s), and were taken out afterwards.
 
 | Bench | Runs | CPU, minutes |
 |---|---|---|
-| cco1_noise | 3 corners: .noise and two 5 us transients with injected drain noise at 50 ps steps | about 60 |
-| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | about 55 |
-| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | about 32 |
-| trim | 3 corners, 3 mismatch samples, 32 codes each | about 24 |
-| loop | tt: four DC points of 148 clocks | 20 |
-| startup | 3 corners: power-up and settled decks | about 20 |
-| cco_sweep | 3 corners: trim search, centre, gain and a 9-point sweep | about 17 |
-| rings, dac_charge, cco_input, gm benches, logic | 3 corners each | about 11 |
-| faults | rings at 3 corners on the patched RTL, dac_charge at 3 corners on the patched DAC | about 5 |
+| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | 86.5 |
+| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | 43.2 |
+| loop | tt: four DC points of 148 clocks | 31.9 |
+| startup | 3 corners: power-up and settled decks | 15.6 |
+| cco_sweep | 3 corners: trim search over 40 cycles, centre, gain and a 9-point sweep over 100 | 11.9 |
+| cco1_noise | 3 corners: quiet transient, .noise, noisy transient (the free-running copy alone) | 8.2 |
+| rings | 3 corners | 1.5 |
+| trim, dac_charge, cco_input, gm benches, logic, faults | the rest of the total | about 35 |
 
-The figures for loop, dc_transfer and calibrate come from the cpu_seconds and seconds_per_clock that they print; the others are the wall time of their runs in that reproduction, summed over runs, with about one ngspice process a core.
+The command benches' figures are the cpu_seconds that spice.run writes into each ngspice log, summed. The deck benches have no such figure, so they are given together. In the same way the cco1_noise bench of the run before (two transients with the whole bench deck at 50 ps steps) took 1178 s at tt, against 196 s for its two transients on the free-running copy alone.
 
 ## Set-up, main job and tests
 
@@ -82,7 +81,7 @@ make build
 
 `make loop` runs the main job, the whole converter at transistor level at the typical corner with its DC inputs. `make test` runs the tests: pytest, then `signoff run` on every configuration in signoff/. `bash .ci/run` does both set-up steps and `make test`, and prints signoff/pending.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator and g++ (vlnggen builds the logic for d_cosim), Icarus Verilog (the logic testbench), GNU make and Python 3 with NumPy and pytest. The SKY130 PDK must be in $PDK_ROOT. matplotlib draws the datasheet's plots.
+The project needs these tools on the PATH: `signoff` (the sign-off command, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on signoff/pending), ngspice 45 with its XSPICE code models and the vlnggen script, Verilator and g++ (vlnggen builds the logic for d_cosim), Icarus Verilog (the logic testbench), GNU make and Python 3 with NumPy and pytest. The SKY130 PDK must be in $PDK_ROOT. matplotlib draws the datasheet's plots.
 
 Longer runs are make targets: `make calibrate CORNER=...` and `make dc_transfer CORNER=...` run one corner of a whole-converter bench, `make calibrate_phase` runs the second calibration start phase at tt, and `make crossed` runs each block's shortest benches at the crossed corners (benches/crossed.toml).
 

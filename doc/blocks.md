@@ -39,19 +39,19 @@ K1 and K2 are the CCOs' gains in Hz per ampere at the in pin after trim, which t
 
 ### Loop coefficients from block runs
 
-From the cco_sweep, dac_charge and gm_dc benches of the `signoff run signoff/adc.toml` behind the README's results, schematic.
+From the cco_sweep and gm_dc benches of the `signoff run signoff/adc.toml` of 2026-12-21 behind the README's results and the dac_charge runs of the final DAC on the same day, schematic.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| K1 after trim, MHz/uA | 0.790 | 0.845 | 0.696 |
-| K2 after trim, MHz/uA | 2.611 | 2.852 | 2.060 |
-| I_unit1 / I_unit2, uA | 1.462 / 0.650 | 1.450 / 0.645 | 1.479 / 0.658 |
-| a | 0.282 | 0.299 | 0.251 |
-| c | 0.415 | 0.449 | 0.331 |
-| g | 0.744 | 0.812 | 0.587 |
-| b | 0.505 | 0.547 | 0.403 |
+| K1 after trim, MHz/uA | 0.822 | 0.839 | 0.834 |
+| K2 after trim, MHz/uA | 2.782 | 2.815 | 2.751 |
+| I_unit1 / I_unit2, uA | 1.459 / 0.651 | 1.450 / 0.646 | 1.474 / 0.657 |
+| a | 0.293 | 0.297 | 0.300 |
+| c | 0.442 | 0.444 | 0.441 |
+| g | 0.791 | 0.801 | 0.783 |
+| b | 0.537 | 0.540 | 0.537 |
 
-The coefficients hold within 8% of each other at tt and ss_cold but fall by about 20% at ff_hot. There the trim sits at code 0 or 1, and the CCOs' frequency is not proportional to their current: the gain after trim is 15% (cco1) and 25% (cco2) below 16.384 MHz over the core current (cco_sweep prints cco1_gain_error_pct and cco2_gain_error_pct), against the ±10% the plan allows. The converter still converts at ff_hot, with its first integrator reaching 0.85 cycle at +0.25 V (dc_transfer bench), and its DC offset is 6.5% of full scale.
+The coefficients hold within 2.5% of each other at the three corners. The gain after trim is within 3.1% of 16.384 MHz over the core current for both CCOs at every corner (cco_sweep prints cco1_gain_error_pct and cco2_gain_error_pct), against the ±10% the plan allows, since the cross-coupled pull-ups let the clamp carry nearly all of the core current.
 
 ## bias
 
@@ -134,7 +134,7 @@ The reference is six pfet_01v8_lvt units of w=1.5 l=18 carrying the 1 uA of ib, 
 | standing, CCO1 | 6 | 1 uA | gf | w=4 l=0.5 | | |
 | standing, CCO2 | 12 | 2 uA | ga | w=8 l=0.5 | | |
 
-A switched leg flows at all times and is steered to its CCO input or to its dump by a pair of pfet_01v8_lvt switches. Each unit drives both pairs from a cross-coupled NOR pair and an inverter on its en input, so the switch that turns on always leads and the cascode drain never floats. The cascode drain still moves by the difference between the dump and the CCO input, and the charge it holds lands in the CCO at turn-on, so the cascodes are narrow. Each unit leg has its own degenerated dump diode at the CCO input's current density (3 uA for CCO1, 3.5 uA for CCO2), which keeps the dump level independent of the code. The charge error per on/off pair into CCO1 is 0.28 fC at tt, 0.35 fC at ss_cold and 0.46 fC at ff_hot, and into CCO2 0.15 to 0.25 fC (dac_charge bench, schematic, single runs before the CI reproduction). The coupling leg is drawn with the DAC units, which it matches.
+A switched leg flows at all times and is steered to its CCO input or to its dump by a pair of pfet_01v8_lvt switches, driven by its en input and a local inverter. The cascode drain moves by the difference between the dump and the CCO input, and the charge it holds lands in the CCO at turn-on, so the cascodes are narrow. Each unit leg has its own degenerated dump diode at the CCO input's current density (3 uA for CCO1, 3.5 uA for CCO2), which keeps the dump level independent of the code. The charge error per on/off pair into CCO1 is 0.69 fC at tt, 0.73 fC at ss_cold and 0.66 fC at ff_hot, and 0.46 to 0.66 fC at the three crossed corners (dac_charge bench, schematic, runs of 2026-12-21 on these cells). A cross-coupled NOR pair in each unit, so that the switch turning on always leads, brought it to 0.27 to 0.47 fC, but added 17% to the CPU of a converter clock, and it was taken out again. The coupling leg is drawn with the DAC units, which it matches.
 
 ## detector
 
