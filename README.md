@@ -12,20 +12,20 @@ iref ─►[bias]─► gm, cco1, cco2, dac     trim1 ─► cco1     trim2 ─�
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` of 2026-12-21 on commit b9283f9 (33 minutes on eight cores), unless another run is named. That commit's DAC drove its switches from cross-coupled NOR pairs, which were then taken out for their CPU cost, so the dac_charge rows come from `signoff sim` runs of the final DAC on the same day, and the loop rows from a rerun with the trims that the reduced-deck search finds at tt (16 and 15). Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the `signoff run signoff/adc.toml` that `bash .ci/run` ran on 2026-12-21 in a fresh clone of commit fd1e13c with an empty HOME, unless another run is named. Trim figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
 |---|---|---|---|---|---|---|
-| loop_typical, gain error of the sinc2 mean code, trims 16 and 15 as pins | ±5% | 3.37 | | | met | loop (rerun) |
-| loop_full_scale (project), over-range clocks at +0.5 V | 0 | 0 | | | met | loop (rerun) |
-| loop_corners, gain error after the trim search | ±20% | 3.37 | -1.68 | 8.42 | met | dc_transfer |
-| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.017 | 0.018 | 0.065 | met | dc_transfer |
-| dc_offset, reported | | 2.93 | 1.71 | 3.30 | reported | dc_transfer |
-| cco1_calibrated, CCO1 after the logic's calibration | ±3% | -0.45 | 1.59 | -0.32 | met | calibrate |
-| cco2_calibrated | ±3% | 1.43 | 1.33 | 2.86 | met | calibrate |
+| loop_typical, gain error of the sinc2 mean code, trims 16 and 15 as pins | ±5% | 3.29 | | | met | loop |
+| loop_full_scale (project), over-range clocks at +0.5 V | 0 | 0 | | | met | loop |
+| loop_corners, gain error after the trim search | ±20% | 3.29 | -1.73 | 8.42 | met | dc_transfer |
+| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.056 | 0.009 | 0.082 | met | dc_transfer |
+| dc_offset, reported | | 2.89 | 1.71 | 3.30 | reported | dc_transfer |
+| cco1_calibrated, CCO1 after the logic's calibration | ±3% | -0.44 | 1.61 | -0.31 | met | calibrate |
+| cco2_calibrated | ±3% | 1.45 | 1.36 | 2.87 | met | calibrate |
 | calibration_time | at most 200 clocks | 194 | 194 | 194 | met | calibrate |
-| power, 64 clocks after cal_done | at most 150 uW | 151.7 | | | not met | calibrate |
-| cco_startup, both CCOs within 2% of settled | at most 20 us | 12.0 | 12.9 | 17.9 | met | startup |
+| power, 64 clocks after cal_done | at most 150 uW | 151.5 | | | not met | calibrate |
+| cco_startup, both CCOs within 2% of settled | at most 20 us | 11.9 | 12.9 | 17.9 | met | startup |
 | trim_range | at least 40% | 33.6 to 33.9 | 34.2 to 34.7 | 33.2 to 33.3 | out of reach | trim |
 | trim_step | at most 2.5% | 2.54 to 2.64 | 2.78 to 2.81 | 2.59 to 2.64 | not met | trim |
 | cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.53 | 0.48 | 0.44 | met | cco_sweep |
@@ -39,8 +39,8 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | quantizer_code, ring codes against counted CCO2 cycles | 0 | 0 | 0 | 0 | met | rings |
 | cco_output_edge (project), slowest CCO output edge | at most 1.5 ns | 1.07 | 1.13 | 1.05 | met | rings |
 | cco_output_runts (project) | 0 | 0 | 0 | 0 | met | rings |
-| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.69 | 0.73 | 0.66 | met | dac_charge (final DAC) |
-| dac_unit_match (project), largest unit deviation | at most 1% | 0.021 | 0.031 | 0.003 | met | dac_charge (final DAC) |
+| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.69 | 0.73 | 0.66 | met | dac_charge |
+| dac_unit_match (project), largest unit deviation | at most 1% | 0.021 | 0.031 | 0.003 | met | dac_charge |
 | logic_bench, logic_reset | 0 | 0 | | | met | logic (Icarus) |
 | model_agreement, sndr, loop_stability | | | | | not built (model) | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | not built (flow) | |
@@ -57,20 +57,20 @@ The loop coefficients after trim, from the block benches of the same run, are in
 
 ### CPU
 
-The `signoff run signoff/adc.toml` above took 234 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 33 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about two hours. The whole converter cost 2.9 to 3.6 s of CPU a clock at 0.5 ns steps in that run (seconds_per_clock of the loop, calibrate and dc_transfer benches, with up to sixteen processes on eight cores). The DAC's NOR-pair drivers added 17% to a clock, measured side by side in a 26-clock run at tt (78 s against 67 s), and were taken out afterwards.
+The whole `bash .ci/run` took 181 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 24 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about an hour and a half. The whole converter costs 2.0 to 2.5 s of CPU a clock at 0.5 ns steps (seconds_per_clock of the loop, calibrate and dc_transfer benches), under the 3 s target.
 
 | Bench | Runs | CPU, minutes |
 |---|---|---|
-| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | 86.5 |
-| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | 43.2 |
-| loop | tt: four DC points of 148 clocks | 31.9 |
-| startup | 3 corners: power-up and settled decks | 15.6 |
-| cco_sweep | 3 corners: trim search over 40 cycles, centre, gain and a 9-point sweep over 100 | 11.9 |
-| cco1_noise | 3 corners: quiet transient, .noise, noisy transient (the free-running copy alone) | 8.2 |
-| rings | 3 corners | 1.5 |
-| trim, dac_charge, cco_input, gm benches, logic, faults | the rest of the total | about 35 |
+| dc_transfer | 3 corners: trim search on the reduced deck, then three DC points of 148 clocks | 55.8 |
+| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | 31.8 |
+| loop | tt: four DC points of 148 clocks | 23.2 |
+| cco_sweep | 3 corners: trim search over 40 cycles, centre, gain and a 9-point sweep over 100 | 15.3 |
+| startup | 3 corners: power-up and settled decks | 11.9 |
+| cco1_noise | 3 corners: quiet transient, .noise, noisy transient (the free-running copy alone) | 11.3 |
+| rings | 3 corners | 2.0 |
+| trim, dac_charge, cco_input, gm benches, logic, faults, pytest | the rest of the total | about 30 |
 
-The command benches' figures are the cpu_seconds that spice.run writes into each ngspice log, summed. The deck benches have no such figure, so they are given together. In the same way the cco1_noise bench of the run before (two transients with the whole bench deck at 50 ps steps) took 1178 s at tt, against 196 s for its two transients on the free-running copy alone.
+The command benches' figures are the cpu_seconds that spice.run writes into each ngspice log, summed. The deck benches have no such figure, so they are given together. The cco1_noise bench of the day before, which ran its two transients with the whole bench deck at 50 ps steps, took 1178 s at tt, against 196 s for its two transients on the free-running copy alone.
 
 ## Set-up, main job and tests
 

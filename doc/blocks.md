@@ -39,7 +39,7 @@ K1 and K2 are the CCOs' gains in Hz per ampere at the in pin after trim, which t
 
 ### Loop coefficients from block runs
 
-From the cco_sweep and gm_dc benches of the `signoff run signoff/adc.toml` of 2026-12-21 behind the README's results and the dac_charge runs of the final DAC on the same day, schematic.
+From the cco_sweep, dac_charge and gm_dc benches of the CI reproduction of 2026-12-21 behind the README's results, schematic.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
