@@ -90,7 +90,11 @@ xpu1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd
 xpu2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output comparator
-xqt qt ir vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=19 nf=33 ad=4.785 as=4.785 pd=52.14 ps=52.14  $ on ir, not ng, because its drain swings with the comparator
+* the tail is a fixed part plus a copy of the in current, so the comparator's slew follows the core's frequency.
+* 0.5 uA alone slews co too slowly above about 20 MHz, and the core reaches 47 MHz at code 31 and 8 uA (ff_hot).
+xqt qt ir vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=19 nf=33 ad=4.785 as=4.785 pd=52.14 ps=52.14  $ 0.5 uA on ir, not ng, because its drain swings with the comparator
+xqs qt in rqs vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ 8 of the in diode's 63 fingers: 1 uA at 8 uA into in
+xrqs rqs vss vss sky130_fd_pr__res_high_po_0p69 l=368.6  $ 63/8 of the diode's resistor, for the same 0.1 V
 xq1 qa d1 qt vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq2 qb d2 qt vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq3 qa qa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture has been reviewed five times. The first review found thirteen faults in the plan, which was fixed before any block was sized, and the second review raised six cases against the fixed plan. The review of the first landing read the circuits, benches and runs and made nine findings, which led to revision 2 of the plan. Revision 2 was reviewed by arithmetic before it was built (six findings), and revision 3, which moved the rings into the synthesised logic (see Revision 3 of the architecture), was reviewed as a proposal (eight findings). Each row names the bench, row or test that covers it today. Rows that are unmet or not yet built stand in signoff/pending. The figures in the failing cases are the reviews' own, worked from the plan or taken from the schematic runs named beside them.
+The architecture has been reviewed five times, and the last table holds a finding filed after the landings. The first review found thirteen faults in the plan, which was fixed before any block was sized, and the second review raised six cases against the fixed plan. The review of the first landing read the circuits, benches and runs and made nine findings, which led to revision 2 of the plan. Revision 2 was reviewed by arithmetic before it was built (six findings), and revision 3, which moved the rings into the synthesised logic (see Revision 3 of the architecture), was reviewed as a proposal (eight findings). Each row names the bench, row or test that covers it today. Rows that are unmet or not yet built stand in signoff/pending. The figures in the failing cases are the reviews' own, worked from the plan or taken from the schematic runs named beside them.
 
 First review
 ------------
@@ -277,3 +277,21 @@ Review of revision 3
      - serious
      - 30 fF on cco1_out and 35 fF on cco2_out, in adc_core and in every CCO bench.
      - the loads of adc_core and the CCO benches; project row cco_output_edge
+
+Findings filed after the landings
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - cco2_out stops above about 20 MHz, inside the loop's input range; calibration fails at ss_cold with mismatch.
+     - blocking
+     - cco2's comparator tail adds a copy of the in current.
+     - cco_follow rows cco1_output_follows, cco2_output_follows; calibrate sample rows

@@ -230,3 +230,7 @@ The model at -3 dBFS (model bench in the CI run of commit 0bc308b, three mismatc
 ## Planted model fault not caught
 
 The first fault planted for the model, the DAC's coupling leg drawn with 28 units in place of 14, was not caught in the CI run of commit 0bc308b. The model's trim search fed cco2 the calibration current with half the doubled coupling, 5.43 uA, and at ff_hot sample 2 cco2 stopped at code 16 with its output stuck at the supply, so that run gave no figure and the row could not be judged. The seven runs that finished gave loop_stability figures of 0.55 to 0.98 cycles, so the slip would not have failed every corner either. The planted fault is now feedforward_sign, the gates of the gm's two feedforward copies swapped, which inverts out2 without moving any calibration current. With it the model bench gave integrator_peak_cycles 1.007 and SNDR 13.3 dB at tt and 1.007 and 12.8 dB at ff_hot (signoff sim of a patched copy, nominal sample). The block run of the gm had refused an out2 of the wrong sign as a measurement error, which would have made the fault a crash and not a catch. It now reports the transconductance it measures, and the model follows it. The stop of cco2 at 5.43 uA and code 16 at ff_hot is listed in signoff/pending (cco2_input_range).
+
+## CCO2's output lost its edges at the loop's upper input currents
+
+The cco_follow bench (cco_follow runs of 2026-12-21 on commit 3331fce's cells, three mismatch samples at each corner) counted cco2_out's full-swing edges against the core's cycles over 1 to 8 uA into in. At every corner and sample cco2_out stopped at the supply from some level on: from 6 uA at code 31 at tt (28 MHz), from 6 uA at code 27, the calibrated code, at ss_cold sample 2 (20.5 MHz), and from 6 uA at code 16 and 4 uA at code 31 at ff_hot, with 34 to 207 edges lost in a run. The calibrate bench at ss_cold, mismatch sample 1, could not measure cco2 after calibration (24 output edges in 8.5 us). cco1_out followed its core everywhere. The comparator's tail was a fixed 0.5 uA copy of the centre reference, and twice the tail slews its output node, so co fell short of the first inverter's threshold once the core ran above about 20 MHz, while the core runs up to 47 MHz (code 31, 8 uA, ff_hot). Smaller mirror devices in the comparator (every pfet l=0.25, the nfet mirror w=1 l=0.5) changed nothing at ss_cold sample 2. A fixed 1 uA tail followed at ss_cold but left co's top at 0.99 V of 1.98 V at 47 MHz at ff_hot. The tail now adds to the fixed 0.5 uA a copy of the in current through 8 of the in diode's 63 fingers with their own resistor, so the comparator's slew follows the core's frequency. With it (signoff sim runs of 2026-12-21, schematic) neither output lost or added an edge at any level, code, corner or sample, the calibrate bench with mismatch samples 1 and 2 ended with CCO1 at -0.20 to +0.11% and CCO2 at +1.27 to +1.36% at ss_cold and at +0.25 to +1.21% and +1.02 to +1.25% at ff_hot, and the analog core's power at tt rose from 151.5 to 153.2 uW.
