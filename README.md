@@ -12,74 +12,79 @@ iref ─►[bias]─► gm, cco1, cco2, dac     trim1 ─► cco1     trim2 ─�
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, or from the real-number model whose parameters come from block runs on that schematic at the same corner (nothing is drawn yet). They come from the `signoff run signoff/adc.toml` that `bash .ci/run` ran on 2026-12-21 in a fresh clone of commit 0bc308b with an empty HOME, unless another run is named. Trim, sndr and loop_stability figures are the range over three mismatch samples. The limits are the specification's, or the project's own where the row is marked (project).
+Every figure below is from the schematic with estimated wire loads, or from the real-number model whose parameters come from block runs on that schematic at the same corner (nothing is drawn yet). They come from the `signoff run signoff/adc.toml` that `bash .ci/run` ran on 2026-12-21 in a fresh clone of commit 4072988 with an empty HOME, unless another run is named. Trim, sndr, loop_stability and the output-follow figures are the range over three mismatch samples, and the calibrate sample rows over two. The limits are the specification's, or the project's own where the row is marked (project).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Bench |
 |---|---|---|---|---|---|---|
-| loop_typical, gain error of the sinc2 mean code, trims 16 and 15 as pins | ±5% | 3.29 | | | met | loop |
+| loop_typical, gain error of the sinc2 mean code, trims 16 and 15 as pins | ±5% | 3.37 | | | met | loop |
 | loop_full_scale (project), over-range clocks at +0.5 V | 0 | 0 | | | met | loop |
-| loop_corners, gain error after the trim search | ±20% | 3.29 | -1.73 | 8.42 | met | dc_transfer |
-| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.056 | 0.009 | 0.082 | met | dc_transfer |
-| dc_offset, reported | | 2.89 | 1.71 | 3.30 | reported | dc_transfer |
-| model_agreement, model against transistors at -0.25, 0 and +0.25 V | at most 0.5% FS | 0.148 | 0.211 | 0.205 | met | dc_transfer (model and schematic) |
+| loop_corners, gain error after the trim search | ±20% | 3.37 | -1.65 | 8.37 | met | dc_transfer |
+| dc_linearity, sinc2 means against their best-fit line | at most 1% FS | 0.026 | 0.032 | 0.082 | met | dc_transfer |
+| dc_offset, reported | | 2.89 | 1.74 | 3.32 | reported | dc_transfer |
+| model_agreement, model against transistors at -0.25, 0 and +0.25 V | at most 0.5% FS | 0.168 | 0.273 | 0.205 | met | dc_transfer (model and schematic) |
 | cco1_calibrated, CCO1 after the logic's calibration | ±3% | -0.44 | 1.61 | -0.30 | met | calibrate |
-| cco2_calibrated | ±3% | 1.46 | 1.35 | 2.87 | met | calibrate |
+| cco2_calibrated | ±3% | 1.42 | 1.31 | 2.75 | met | calibrate |
+| cco1_calibrated_sample (project), CCO1 after calibration, mismatch samples 1 and 2 | ±3% | | -0.20 to 0.11 | 0.25 to 1.21 | met | calibrate |
+| cco2_calibrated_sample (project), CCO2 after calibration, mismatch samples 1 and 2 | ±3% | | 1.27 to 1.36 | 1.02 to 1.25 | met | calibrate |
 | calibration_time | at most 200 clocks | 194 | 194 | 194 | met | calibrate |
-| power, 64 clocks after cal_done | at most 150 uW | 151.5 | | | not met | calibrate |
+| power, 64 clocks after cal_done | at most 150 uW | 153.2 | | | not met | calibrate |
 | logic_power, routed logic after calibration, reported | | 73.2 | | | reported | flow |
-| power_with_logic_uw (goal), power plus logic_power | at most 150 uW | 224.7 | | | not met | calibrate, flow |
-| cco_startup, both CCOs within 2% of settled | at most 20 us | 11.9 | 12.9 | 17.9 | met | startup |
-| trim_range | at least 40% | 33.6 to 33.9 | 34.2 to 34.7 | 33.2 to 33.3 | out of reach | trim |
-| trim_step | at most 2.5% | 2.54 to 2.64 | 2.78 to 2.81 | 2.59 to 2.64 | not met | trim |
-| cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.53 | 0.48 | 0.44 | met | cco_sweep |
-| cco_input_lag (project), CCO input time constant | at most 100 ns | 88.0 | 91.0 | 87.2 | met | cco_input |
+| power_with_logic_uw (goal), power plus logic_power | at most 150 uW | 226.4 | | | not met | calibrate, flow |
+| cco_startup, both CCOs within 2% of settled | at most 20 us | 11.9 | 12.9 | 12.2 | met | startup |
+| trim_range | at least 40% | 33.7 to 33.9 | 34.4 to 34.6 | 33.1 to 33.3 | out of reach | trim |
+| trim_step | at most 2.5% | 2.54 to 2.66 | 2.74 to 2.82 | 2.59 to 2.64 | not met | trim |
+| cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.52 | 0.57 | 0.44 | met | cco_sweep |
+| cco_input_lag (project), CCO input time constant | at most 100 ns | 87.7 | 90.2 | 90.7 | met | cco_input |
+| cco1_output_follows (project), CCO1 output edges lost or added against its core, 1 to 8 uA into in, codes 0, 16, 31 and calibrated, three samples | 0 | 0 | 0 | 0 | met | cco_follow |
+| cco2_output_follows (project), the same for CCO2 | 0 | 0 | 0 | 0 | met | cco_follow |
 | cco1_noise_factor (project), k_n at the CCO1 node | at most 5 per V | 41.8 | 47.6 | 37.4 | not met | cco1_noise (.noise) |
 | cco1_jitter (project), Schmitt threshold jitter a period | at most 12 ps | 16.9 | 12.4 | 18.2 | not met | cco1_noise (.noise, estimate) |
-| gm_noise, input-referred, 100 Hz to 16 kHz | at most 40 uVrms | 36.8 | 34.2 | 38.8 | met | gm_noise (.noise) |
+| gm_noise, input-referred, 100 Hz to 16 kHz, each corner at -40, 27 and 105 C | at most 40 uVrms | 32.5 to 41.7 | 34.2 to 44.1 | 30.3 to 38.8 | not met | gm_noise (.noise) |
 | gm_headroom (project), smallest Vds - Vdsat | at least 50 mV | 85.7 | 85.9 | 52.7 | met | gm_dc |
 | gm_distortion (project), HD3 at -3 dBFS | at most -80 dB | -70.9 | -79.9 | -67.0 | not met | gm_hd3 |
 | gm_regulator_margin (project), phase margin | at least 45 deg | 68.5 | 74.9 | 59.2 | met | gm_loop |
-| sndr, -3 dBFS 1 kHz tone in 16 kHz | at least 70 dB | 63.7 to 64.4 | 61.7 to 64.6 | 64.1 to 65.2 | not met | model |
-| loop_stability, peak first-integrator excursion at -3 dBFS | at most 0.8 cycles | 0.43 to 0.49 | 0.38 to 0.46 | 0.44 to 0.48 | met | model |
+| sndr, -3 dBFS 1 kHz tone in 16 kHz | at least 70 dB | 63.7 to 65.4 | 60.9 to 63.5 | 64.2 to 64.5 | not met | model |
+| loop_stability, peak first-integrator excursion at -3 dBFS | at most 0.8 cycles | 0.42 to 0.47 | 0.38 to 0.48 | 0.43 to 0.45 | met | model |
 | quantizer_code, ring codes against counted CCO2 cycles | 0 | 0 | 0 | 0 | met | rings |
-| cco_output_edge (project), slowest CCO output edge | at most 1.5 ns | 1.07 | 1.13 | 1.05 | met | rings |
+| cco_output_edge (project), slowest CCO output edge | at most 1.5 ns | 0.92 | 0.96 | 0.94 | met | rings |
 | cco_output_runts (project) | 0 | 0 | 0 | 0 | met | rings |
-| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.69 | 0.73 | 0.66 | met | dac_charge |
-| dac_unit_match (project), largest unit deviation | at most 1% | 0.021 | 0.031 | 0.003 | met | dac_charge |
+| dac_charge_error (project), charge per unit on/off pair | ±1 fC | 0.68 | 0.63 | 0.64 | met | dac_charge |
+| dac_unit_match (project), largest unit deviation | at most 1% | 0.021 | 0.030 | 0.003 | met | dac_charge |
 | logic_bench, logic_reset, failures and unknown outputs around the model | 0 | 0 | | | met | logic (Icarus) |
 | logic_setup_slack, slow and fast with 5% derate | at least 0 ns | 19.15 | | | met | flow (routed, extracted) |
 | logic_hold_slack | at least 0 ns | 0.147 | | | met | flow (routed, extracted) |
 | logic_route_violations | 0 | 0 | | | met | flow |
 
-The planted faults ring_without_twist (a patch to the RTL ring) and dac_unit_short (unit 2 of the DAC at m=8) are caught by quantizer_code and dac_unit_match, and rotation_by_code (the rotation pointer advanced by the code) by logic_bench. The fourth, feedforward_sign (the gates of the gm's feedforward copies swapped), moved loop_stability on the model to 1.007 cycles at every corner and sample and was caught in the reproduction on commit b1ce050. In the run above the fourth was coupling_leg_double (the DAC's coupling leg at twice its units), which was not caught (doc/failures.md, Planted model fault not caught). The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave the same trims (15 and 15) after 194 clocks, CCO1 at +0.57% and CCO2 at +0.77%, on the cells of 2026-12-20. It was not rerun on the revised cells.
+The planted faults ring_without_twist (a patch to the RTL ring) and dac_unit_short (unit 2 of the DAC at m=8) are caught by quantizer_code and dac_unit_match, and rotation_by_code (the rotation pointer advanced by the code) by logic_bench. The fourth, feedforward_sign (the gates of the gm's feedforward copies swapped), moved loop_stability on the model to 1.007 cycles at every corner and sample and was caught. The calibration at tt started at a second phase of the CCO cycles (`make calibrate_phase`, outside CI) gave the same trims (15 and 15) after 194 clocks, CCO1 at +0.57% and CCO2 at +0.77%, on the cells of 2026-12-20. It was not rerun on the revised cells.
 
 ![CCO trim curves at the three corners](doc/plots/trim_curves.png)
 
 The trim curves (schematic, trim bench, first mismatch sample of each corner) are drawn by `python3 -m ratchet.plots` from the logs of the same run. At code 31 at ss_cold the CCOs run at 17.3 and 17.7 MHz, and at code 0 at ff_hot at 13.2 and 13.5 MHz, so both reach 16.384 MHz at both ends. The model's curves (output spectrum, SNDR against input level and DC transfer) are in the datasheet (doc/datasheet.md), and the longer sweeps at each corner in doc/model_sweeps.md.
 
-Each block's shortest benches were also run, outside CI, at the crossings of the specification's ranges (`make crossed`: ss_cold with low-resistance, low-capacitance passives; ff_hot at 1.62 V; ff_hot with high passives), on 2026-12-20 and again on 2026-12-21 for the benches of the revised CCOs and DAC (startup, trim, cco_input, dac_charge). Start-up (12.1 to 17.9 us), the quantizer, the gm regulator, CCO1's linearity and the DAC's charge (0.46 to 0.66 fC) and matching hold there. gm_headroom (22.5 mV), gm_noise (46.2 uVrms), cco_input_lag (100.06 ns) and trim_step (2.59 to 2.69%) miss at one crossing or more, and are listed in signoff/pending. The loop at 150% of full scale each way (`make overrange`, tt, trims as pins, 2026-12-21) raised overrange within 7 clocks with the code at its rail, but did not settle within 48 clocks of the return to zero (signoff/pending, overrange_recovery).
+Each block's shortest benches were also run, outside CI, at the crossings of the specification's ranges (`make crossed`: ss_cold with low-resistance, low-capacitance passives; ff_hot at 1.62 V; ff_hot with high passives), on 2026-12-20 and again on 2026-12-21 for the benches of the revised CCOs and DAC (startup, trim, cco_input, dac_charge), both before cco2's comparator tail came to follow its input current. Start-up (12.1 to 17.9 us), the quantizer, the gm regulator, CCO1's linearity and the DAC's charge (0.46 to 0.66 fC) and matching hold there. gm_headroom (22.5 mV), gm_noise (46.2 uVrms), cco_input_lag (100.06 ns) and trim_step (2.59 to 2.69%) miss at one crossing or more, and are listed in signoff/pending. The loop at 150% of full scale each way (`make overrange`, tt, trims as pins, rerun 2026-12-21 on the cells of commit 4072988) raised overrange within 7 clocks with the code at its rail. After -150% it was clear from the first clock back at zero, but after +150% it slipped again and had not settled 48 clocks after the return to zero (signoff/pending, overrange_recovery).
 
-The loop coefficients after trim, from the block benches of the CI run of 2026-12-21, are in doc/blocks.md. They hold within 2.5% at the three corners.
+The loop coefficients after trim, from the block benches of the CI run of commit 4072988, are in doc/blocks.md. They hold within 2.5% at the three corners.
 
 ### CPU
 
-The whole `bash .ci/run` of commit 0bc308b took 266 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 44 minutes on eight cores. Its reproduction on commit b1ce050, whose planted model fault runs the model bench to the end at all nine corners and samples, took 305 CPU-minutes and 54 minutes, with every row's figure the same. That is far over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take two and a quarter to two and a half hours, over CI's limit of 120 minutes. The whole converter costs 2.0 to 2.5 s of CPU a clock at 0.5 ns steps (seconds_per_clock of the loop, calibrate and dc_transfer benches), under the 3 s target.
+The whole `bash .ci/run` of commit 4072988 took 358 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 64 minutes on eight cores. The runs of 0bc308b and b1ce050 took 266 and 305 CPU-minutes; the cco_follow bench and the calibrate bench's four mismatch-sample runs added about 70 of the difference. That is far over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take about three hours, over CI's limit of 120 minutes. The whole converter cost 2.0 to 2.6 s of CPU a clock at 0.5 ns steps in the loop and calibrate benches and 3.1 to 3.2 s in dc_transfer (seconds_per_clock), against the 3 s target. Those runs shared the cores with others: the tt deck of dc_transfer's first DC point, run again alone on the idle machine, took 266 s, 1.94 s a clock, and 261 s with cco2 as in commit 3331fce.
 
 | Bench | Runs | CPU, minutes |
 |---|---|---|
-| dc_transfer | 3 corners: trim search on the reduced deck, three DC points of 148 clocks, the model's block runs and its three DC points | 78.4 |
-| calibrate | 3 corners, about 250 clocks, 320 at tt with the power window | 35.8 |
-| model | 3 corners, 3 samples: trim search and CCO curves, gm, DAC and noise runs, 65,536 model clocks | 32.4 |
-| faults | four planted faults; the model fault reruns the model bench nine times | about 40 (about 75 in the reproduction) |
-| loop | tt: four DC points of 148 clocks | 21.8 |
-| cco_sweep | 3 corners: trim search over 40 cycles, centre, gain and a 9-point sweep over 100 | 15.0 |
-| startup | 3 corners: power-up and settled decks | 11.3 |
-| cco1_noise | 3 corners: quiet transient, .noise, noisy transient (the free-running copy alone) | 9.7 |
-| flow | the logic through the stock OpenROAD flow and OpenSTA | 4.0 |
-| rings | 3 corners | 1.7 |
-| trim, dac_charge, cco_input, gm benches, logic, pytest | the rest of the total | about 16 |
+| dc_transfer | 3 corners: trim search on the reduced deck, three DC points of 148 clocks, the model's block runs and its three DC points | 89.6 |
+| calibrate | 3 corners and two mismatch samples at ss_cold and ff_hot, about 250 clocks, 320 at tt with the power window | 77.6 |
+| model | 3 corners, 3 samples: trim search and CCO curves, gm, DAC and noise runs, 65,536 model clocks | 32.6 |
+| faults | four planted faults; feedforward_sign reruns the model bench nine times (31.6) | about 35 |
+| cco_follow | 3 corners, 3 samples: trim search, four staircases of 8 us | 25.1 |
+| loop | tt: four DC points of 148 clocks | 23.0 |
+| cco_sweep | 3 corners: trim search over 40 cycles, centre, gain and a 9-point sweep over 100 | 12.2 |
+| startup | 3 corners: power-up and settled decks | 10.7 |
+| cco1_noise | 3 corners: quiet transient, .noise, noisy transient (the free-running copy alone) | 10.1 |
+| flow | the logic through the stock OpenROAD flow and OpenSTA | 5.1 |
+| rings | 3 corners | 2.1 |
+| trim, dac_charge, cco_input, gm benches, logic, pytest | the rest of the total | about 35 |
 
-The command benches' figures are the cpu_seconds that spice.run writes into each ngspice log, summed, with the model's own runs and the flow's processes. The deck benches have no such figure, so they are given together with the faults by difference from the total. The runs shared eight cores with up to eight others, which raises each run's CPU time.
+The command benches' figures are the cpu_seconds that spice.run writes into each ngspice log, summed, with the model bench's own model runs and the flow's processes. The deck benches have no such figure, so they and the faults' deck runs are given by difference from the total. The runs shared eight cores with up to eight others, which raises each run's CPU time.
 
 ## Set-up, main job and tests
 

@@ -39,17 +39,17 @@ K1 and K2 are the CCOs' gains in Hz per ampere at the in pin after trim, which t
 
 ### Loop coefficients from block runs
 
-From the cco_sweep, dac_charge and gm_dc benches of the CI reproduction of 2026-12-21 behind the README's results, schematic.
+From the cco_sweep, dac_charge and gm_dc benches of the CI run of commit 4072988 behind the README's results, schematic.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| K1 after trim, MHz/uA | 0.822 | 0.839 | 0.834 |
-| K2 after trim, MHz/uA | 2.782 | 2.815 | 2.751 |
-| I_unit1 / I_unit2, uA | 1.459 / 0.651 | 1.450 / 0.646 | 1.474 / 0.657 |
+| K1 after trim, MHz/uA | 0.822 | 0.840 | 0.834 |
+| K2 after trim, MHz/uA | 2.780 | 2.813 | 2.745 |
+| I_unit1 / I_unit2, uA | 1.459 / 0.650 | 1.449 / 0.645 | 1.474 / 0.657 |
 | a | 0.293 | 0.297 | 0.300 |
-| c | 0.442 | 0.444 | 0.441 |
-| g | 0.791 | 0.801 | 0.783 |
-| b | 0.537 | 0.540 | 0.537 |
+| c | 0.441 | 0.443 | 0.440 |
+| g | 0.791 | 0.800 | 0.781 |
+| b | 0.537 | 0.539 | 0.535 |
 
 The coefficients hold within 2.5% of each other at the three corners. The gain after trim is within 3.1% of 16.384 MHz over the core current for both CCOs at every corner (cco_sweep prints cco1_gain_error_pct and cco2_gain_error_pct), against the ±10% the plan allows, since the cross-coupled pull-ups let the clamp carry nearly all of the core current.
 
@@ -108,7 +108,7 @@ The in pin is the diode of the signal mirror, 73 fingers of w=1 l=4 with 0.1 V d
 | clamps, two a side | w=4 l=0.5 | w=1.2 l=0.5 |
 | comparator tail | 1 uA | 0.5 uA plus 1/8 of the in current |
 
-The Schmitt pair is cross-coupled nfet_01v8_lvt, each device in an isolated p-well tied to its source. The two capacitor halves have their bottom plates on opposite sides. In cco1 the capacitor places code 16 about 5% above 16.384 MHz at tt. In cco2 it is centred between the reach of the slow and the fast corner. The drains of the pair are clamped by diode-connected nfet_01v8_lvt devices from vdd, each with its body on the clamped node. Each drain is pulled up by a pfet_01v8_lvt whose gate is on the other drain, so only the off drain is pulled up and the on drain's clamp carries nearly all of the core current. The hysteresis then follows the core current only through the clamp's weak-inversion slope, and the frequency's relative gain to the core current is 0.92 to 0.95 at every corner, where resistor pull-ups took up to 60% of the core current at ff_hot and gave 0.71 to 0.81. A stronger pull-up latches the pair at ff_hot (w=4 in cco1), and a weaker one leaves the off drain short of vdd at ss_cold (l=0.5). A long res_high_po from each drain to vdd keeps the balanced state unstable at start-up. A differential comparator reads one drain against the other and drives out through two inverters. Its output node (co) is slewed by twice the tail current, so the tail sets the highest frequency that out follows. The cco_follow bench counts each output's full-swing edges against its core's cycles over 1 to 8 uA into in at codes 0, 16, 31 and the calibrated code. In its runs of 2026-12-21 (schematic, three mismatch samples at each corner) cco1's core reached 35 MHz (code 31, 8 uA, ff_hot) and its fixed 1 uA tail followed it, and cco2's core ran from 3.1 MHz (code 0, 1 uA, ss_cold) to 47.2 MHz (code 31, 8 uA, ff_hot). cco2's tail therefore adds to its fixed 0.5 uA a copy of the in current, 8 of the in diode's 63 fingers with their own resistor, which by its sizing is 1/8 of the in current. Both outputs followed their cores at every level, code, corner and sample. The first inverter is long (l=0.5) to limit crowbar current on the slow comparator edge.
+The Schmitt pair is cross-coupled nfet_01v8_lvt, each device in an isolated p-well tied to its source. The two capacitor halves have their bottom plates on opposite sides. In cco1 the capacitor places code 16 about 5% above 16.384 MHz at tt. In cco2 it is centred between the reach of the slow and the fast corner. The drains of the pair are clamped by diode-connected nfet_01v8_lvt devices from vdd, each with its body on the clamped node. Each drain is pulled up by a pfet_01v8_lvt whose gate is on the other drain, so only the off drain is pulled up and the on drain's clamp carries nearly all of the core current. The hysteresis then follows the core current only through the clamp's weak-inversion slope, and the frequency's relative gain to the core current is 0.92 to 0.95 at every corner, where resistor pull-ups took up to 60% of the core current at ff_hot and gave 0.71 to 0.81. A stronger pull-up latches the pair at ff_hot (w=4 in cco1), and a weaker one leaves the off drain short of vdd at ss_cold (l=0.5). A long res_high_po from each drain to vdd keeps the balanced state unstable at start-up. A differential comparator reads one drain against the other and drives out through two inverters. Its output node (co) is slewed by twice the tail current, so the tail sets the highest frequency that out follows. The cco_follow bench counts each output's full-swing edges against its core's cycles over 1 to 8 uA into in at codes 0, 16, 31 and the calibrated code. In the CI run of commit 4072988 (schematic, three mismatch samples at each corner) cco1's core reached 35 MHz (code 31, 8 uA, ff_hot) and its fixed 1 uA tail followed it, and cco2's core ran from 3.1 MHz (code 0, 1 uA, ss_cold) to 47.2 MHz (code 31, 8 uA, ff_hot). cco2's tail therefore adds to its fixed 0.5 uA a copy of the in current, 8 of the in diode's 63 fingers with their own resistor, which by its sizing is 1/8 of the in current. Both outputs followed their cores at every level, code, corner and sample. The first inverter is long (l=0.5) to limit crowbar current on the slow comparator edge.
 
 The in pin carries a standing current from the DAC, 1 uA into cco1 and 2 uA into cco2. It keeps the signal mirror conducting at any code and XOR state and with inputs up to 150% of full scale.
 
@@ -134,7 +134,7 @@ The reference is six pfet_01v8_lvt units of w=1.5 l=18 carrying the 1 uA of ib, 
 | standing, CCO1 | 6 | 1 uA | gf | w=4 l=0.5 | | |
 | standing, CCO2 | 12 | 2 uA | ga | w=8 l=0.5 | | |
 
-A switched leg flows at all times and is steered to its CCO input or to its dump by a pair of pfet_01v8_lvt switches, driven by its en input and a local inverter. The cascode drain moves by the difference between the dump and the CCO input, and the charge it holds lands in the CCO at turn-on, so the cascodes are narrow. Each unit leg has its own degenerated dump diode at the CCO input's current density (3 uA for CCO1, 3.5 uA for CCO2), which keeps the dump level independent of the code. The charge error per on/off pair into CCO1 is 0.69 fC at tt, 0.73 fC at ss_cold and 0.66 fC at ff_hot, and 0.46 to 0.66 fC at the three crossed corners (dac_charge bench, schematic, runs of 2026-12-21 on these cells). A cross-coupled NOR pair in each unit, so that the switch turning on always leads, brought it to 0.27 to 0.47 fC, but added 17% to the CPU of a converter clock, and it was taken out again. The coupling leg is drawn with the DAC units, which it matches.
+A switched leg flows at all times and is steered to its CCO input or to its dump by a pair of pfet_01v8_lvt switches, driven by its en input and a local inverter. The cascode drain moves by the difference between the dump and the CCO input, and the charge it holds lands in the CCO at turn-on, so the cascodes are narrow. Each unit leg has its own degenerated dump diode at the CCO input's current density (3 uA for CCO1, 3.5 uA for CCO2), which keeps the dump level independent of the code. The charge error per on/off pair into CCO1 is 0.68 fC at tt, 0.63 fC at ss_cold and 0.64 fC at ff_hot (dac_charge bench, schematic, CI run of commit 4072988), and was 0.46 to 0.66 fC at the three crossed corners (runs of 2026-12-21, before cco2's comparator change). A cross-coupled NOR pair in each unit, so that the switch turning on always leads, brought it to 0.27 to 0.47 fC, but added 17% to the CPU of a converter clock, and it was taken out again. The coupling leg is drawn with the DAC units, which it matches.
 
 ## detector
 

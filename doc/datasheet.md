@@ -36,44 +36,48 @@ With rst_n high, the logic holds the bias filters' bypass closed for 32 clocks a
 
 ## Over-range
 
-A slip of the first integrator, seen as a jump of two states in the sampled divide-by-four ring, raises overrange. While it is high the code is held at 2 when CCO1 ran fast (a low input) or at 6, and the DAC follows the live code. The flag falls after 16 clocks without a slip. On the model (logic testbench) a step to ±150% of full scale raises it within 9 clocks, and after the return to zero it falls within 11 clocks and the code follows the input again. The transistor loop at tt (`make overrange`, schematic, trims as pins) raised it within 7 clocks with the code at its rail, but after the return to zero it slipped again and had not settled 48 clocks later (signoff/pending, overrange_recovery).
+A slip of the first integrator, seen as a jump of two states in the sampled divide-by-four ring, raises overrange. While it is high the code is held at 2 when CCO1 ran fast (a low input) or at 6, and the DAC follows the live code. The flag falls after 16 clocks without a slip. On the model (logic testbench) a step to ±150% of full scale raises it within 9 clocks, and after the return to zero it falls within 11 clocks and the code follows the input again. The transistor loop at tt (`make overrange`, schematic, trims as pins, 2026-12-21 on the cells of commit 4072988) raised it within 7 clocks with the code at its rail. After -150% the flag was clear from the first clock back at zero, but after +150% the loop slipped again and had not settled 48 clocks later (signoff/pending, overrange_recovery).
 
 ## Electrical characteristics
 
-At 1.62 to 1.98 V and -40 to 105 C, with iref at 1 uA and the clock at 4.096 MHz. Min and max are the lowest and highest figures over the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives) and their mismatch samples, and typ is the tt figure. Every figure comes from the `signoff run signoff/adc.toml` of the CI run on commit 0bc308b (2026-12-21, fresh clone), unless the run column names another. Schematic means transistors with estimated wire loads, and model means the real-number model with its parameters from block runs on that schematic at the same corner. Nothing is extracted from a layout yet.
+At 1.62 to 1.98 V and -40 to 105 C, with iref at 1 uA and the clock at 4.096 MHz. Min and max are the lowest and highest figures over the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives) and their mismatch samples, and typ is the tt figure. Every figure comes from the `signoff run signoff/adc.toml` of the CI run on commit 4072988 (2026-12-21, fresh clone), unless the run column names another. Schematic means transistors with estimated wire loads, and model means the real-number model with its parameters from block runs on that schematic at the same corner. Nothing is extracted from a layout yet.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run | View |
 |---|---|---|---|---|---|---|---|
-| SNDR | -3 dBFS, 1 kHz, 16 kHz band, three mismatch samples | 61.7 | 63.7 to 64.4 | 65.2 | dB | model | model |
-| peak first-integrator excursion | -3 dBFS, three mismatch samples | 0.38 | 0.43 to 0.49 | 0.49 | CCO1 cycles | model | model |
-| dynamic range | input level at which the SNDR reaches 0 dB, interpolated, nominal sample | 70.1 | 70.1 | 71.2 | dB | make model_sweeps | model |
-| DC gain error | calibrated trims, sinc2 means at -0.25, 0, +0.25 V | -1.73 | 3.29 | 8.42 | % | dc_transfer | schematic |
-| DC linearity | same points, deviation from the best-fit line | 0.009 | 0.056 | 0.082 | % FS | dc_transfer | schematic |
-| offset after trim | same points | 1.71 | 2.89 | 3.30 | % FS | dc_transfer | schematic |
-| model against transistors | same points, largest difference | 0.148 | 0.148 | 0.211 | % FS | dc_transfer | model and schematic |
+| SNDR | -3 dBFS, 1 kHz, 16 kHz band, three mismatch samples | 60.9 | 63.7 to 65.4 | 65.4 | dB | model | model |
+| peak first-integrator excursion | -3 dBFS, three mismatch samples | 0.38 | 0.42 to 0.47 | 0.48 | CCO1 cycles | model | model |
+| dynamic range | input level at which the SNDR reaches 0 dB, interpolated, nominal sample | 70.1 | 70.1 | 71.2 | dB | make model_sweeps (2026-12-21, cells before cco2's comparator change) | model |
+| DC gain error | calibrated trims, sinc2 means at -0.25, 0, +0.25 V | -1.65 | 3.37 | 8.37 | % | dc_transfer | schematic |
+| DC linearity | same points, deviation from the best-fit line | 0.026 | 0.026 | 0.082 | % FS | dc_transfer | schematic |
+| offset after trim | same points | 1.74 | 2.89 | 3.32 | % FS | dc_transfer | schematic |
+| model against transistors | same points, largest difference | 0.168 | 0.168 | 0.273 | % FS | dc_transfer | model and schematic |
 | CCO1 frequency after calibration | against 16.384 MHz | -0.44 | -0.44 | 1.61 | % | calibrate | schematic with the logic |
-| CCO2 frequency after calibration | against 16.384 MHz | 1.35 | 1.46 | 2.87 | % | calibrate | schematic with the logic |
+| CCO2 frequency after calibration | against 16.384 MHz | 1.31 | 1.42 | 2.75 | % | calibrate | schematic with the logic |
+| CCO1 frequency after calibration, mismatch | ss_cold and ff_hot, mismatch samples 1 and 2 | -0.20 | | 1.21 | % | calibrate | schematic with the logic |
+| CCO2 frequency after calibration, mismatch | ss_cold and ff_hot, mismatch samples 1 and 2 | 1.02 | | 1.36 | % | calibrate | schematic with the logic |
 | calibration time | cal_start to cal_done | 194 | 194 | 194 | clocks | calibrate | schematic with the logic |
-| start-up | supply ramp to both CCOs within 2% of settled | 11.9 | 11.9 | 17.9 | us | startup | schematic |
-| supply power, analog core | 1.8 V, 27 C, after calibration | | 151.5 | | uW | calibrate | schematic |
+| start-up | supply ramp to both CCOs within 2% of settled | 11.9 | 11.9 | 12.9 | us | startup | schematic |
+| supply power, analog core | 1.8 V, 27 C, after calibration | | 153.2 | | uW | calibrate | schematic |
 | supply power, logic | tt_025C_1v80, after calibration | | 73.2 | | uW | flow | routed and extracted |
-| gm input-referred noise | 100 Hz to 16 kHz | 34.2 | 36.8 | 38.8 | uVrms | gm_noise | schematic, .noise |
+| gm input-referred noise | 100 Hz to 16 kHz, each corner at -40, 27 and 105 C | 30.3 | 32.5 to 41.7 | 44.1 | uVrms | gm_noise | schematic, .noise |
 | gm third harmonic | -3 dBFS | -79.9 | -70.9 | -67.0 | dB | gm_hd3 | schematic |
 | CCO1 node noise factor k_n | 3 kHz | 37.4 | 41.8 | 47.6 | 1/V | cco1_noise | schematic, .noise |
 | CCO1 threshold jitter | a period | 12.4 | 16.9 | 18.2 | ps | cco1_noise | schematic, estimate |
-| trim reach, smaller side | three mismatch samples | 33.2 | 33.6 to 33.9 | 34.7 | % | trim | schematic |
-| trim step, largest | three mismatch samples | 2.54 | 2.54 to 2.64 | 2.81 | % | trim | schematic |
-| CCO1 linearity after trim | ±50% of the input range | 0.44 | 0.53 | 0.53 | % span | cco_sweep | schematic |
+| trim reach, smaller side | three mismatch samples | 33.1 | 33.7 to 33.9 | 34.6 | % | trim | schematic |
+| trim step, largest | three mismatch samples | 2.54 | 2.54 to 2.66 | 2.82 | % | trim | schematic |
+| CCO1 linearity after trim | ±50% of the input range | 0.44 | 0.52 | 0.57 | % span | cco_sweep | schematic |
+| CCO output edges lost or added against the core | either CCO, 1 to 8 uA into in, codes 0, 16, 31 and calibrated, three mismatch samples | 0 | 0 | 0 | edges | cco_follow | schematic |
+| fastest CCO2 core followed by its output | code 31, 8 uA into in, three mismatch samples | 27.2 | 35.8 to 35.9 | 47.2 | MHz | cco_follow | schematic |
 | logic setup slack | ss_n40C_1v60 and ff_100C_1v95, 5% derate | | 19.15 | | ns | flow | routed and extracted |
 | logic hold slack | same | | 0.147 | | ns | flow | routed and extracted |
 
-The SNDR, the trim reach and step and the supply power miss the specification's limits, and the CCO1 noise factor and jitter and the gm's third harmonic miss the project's own. signoff/pending lists each with its reason.
+The SNDR, the trim reach and step, the supply power and the gm's noise at 105 C miss the specification's limits, and the CCO1 noise factor and jitter and the gm's third harmonic miss the project's own. signoff/pending lists each with its reason.
 
-The model's SNDR at -3 dBFS is set by the CCO1 node noise and the gm's third harmonic, and its noise is an estimate: ngspice has no periodic noise analysis, so the gm and CCO1 node noise come from .noise and the Schmitt threshold jitter from a transient with the .noise densities injected. The model agrees with the transistors on the DC transfer within 0.21% FS at every corner.
+The model's SNDR at -3 dBFS is set by the CCO1 node noise and the gm's third harmonic, and its noise is an estimate: ngspice has no periodic noise analysis, so the gm and CCO1 node noise come from .noise and the Schmitt threshold jitter from a transient with the .noise densities injected. The model agrees with the transistors on the DC transfer within 0.28% FS at every corner.
 
 ## Typical curves
 
-The model's curves are from `make model_sweeps` (2026-12-21, tt, nominal mismatch sample), drawn by `python3 -m ratchet.model_plots` through `python3 -m ratchet.model_sweeps`. Each point is a model run with its parameters from the block runs of the same corner on the schematic. The other corners are tabulated in doc/model_sweeps.md.
+The model's curves are from `make model_sweeps` (2026-12-21, tt, nominal mismatch sample, on the cells before cco2's comparator change), drawn by `python3 -m ratchet.model_plots` through `python3 -m ratchet.model_sweeps`. Each point is a model run with its parameters from the block runs of the same corner on the schematic. The other corners are tabulated in doc/model_sweeps.md.
 
 ![Output spectrum at -3 dBFS, model, tt](plots/model_spectrum.png)
 
@@ -89,6 +93,6 @@ The DC transfer over ±0.6 V in 101 points has a gain error of 2.71%, an offset 
 
 ![CCO trim curves at the three corners](plots/trim_curves.png)
 
-The trim curves of both CCOs (trim bench, schematic, first mismatch sample of each corner, CI run of commit 0bc308b, drawn by `python3 -m ratchet.plots`) reach 16.384 MHz at every corner. Code 16 sits near the typical corner's target, and the slow corner trims high and the fast corner low.
+The trim curves of both CCOs (trim bench, schematic, first mismatch sample of each corner, CI run of commit 4072988, drawn by `python3 -m ratchet.plots`) reach 16.384 MHz at every corner. Code 16 sits near the typical corner's target, and the slow corner trims high and the fast corner low.
 
 CCO1 is not drawn yet, so this datasheet has no layout plot, and every figure above is from the schematic or from the model built on it.

@@ -181,7 +181,7 @@ The CI reproduction of 2026-12-20 (commit 0617c4e) took 236 CPU-minutes against 
 
 Two more were tried and not kept. Running the DC levels one after another in one deck saves the reset and bias hold at every level but the first, but the first integrator was still settling 10 clocks after the step to +0.25 V (XOR duty 0.73), and that level's sinc2 mean moved by 0.017 code against its own run. reltol at 3e-3 took a fifth off each clock and left a 20-clock run's codes unchanged, but over a whole DC point it moved the +0.25 V mean by 0.05 code and the gain error from 0.98 to 4.3%. With the current and charge of each block set by millivolts on degenerated gates, the default tolerance is kept. The trim bench over 5 periods instead of 10 saved 17% and moved the steps by up to 0.05%, so it was not kept either. The signoff run after the cell revisions of 2026-12-21 still took 234 CPU-minutes, because the converter benches had grown from 125 to 162 CPU-minutes. The DAC's NOR-pair drivers accounted for 17% of a converter clock and were taken out again (DAC charge error at ff_hot). The CI reproduction of the next commit (fd1e13c) took 181 CPU-minutes and 24 minutes on eight cores, with the converter at 2.0 to 2.5 s a clock, and ci_cpu stays in signoff/pending.
 
-The model bench (nine runs, 32 CPU-minutes), the model's block runs and DC points inside dc_transfer, the flow (4 CPU-minutes), the logic testbench around the model and two more planted faults then took the CI run of commit 0bc308b to 266 CPU-minutes and 44 minutes on eight cores. The planted model fault reruns the model bench at every corner and sample, because the row it moves is judged there. Its reproduction on commit b1ce050, whose planted model fault runs all nine model runs to the end, took 305 CPU-minutes and 54 minutes. Nothing was cut in this step, and ci_cpu stays in signoff/pending.
+The model bench (nine runs, 32 CPU-minutes), the model's block runs and DC points inside dc_transfer, the flow (4 CPU-minutes), the logic testbench around the model and two more planted faults then took the CI run of commit 0bc308b to 266 CPU-minutes and 44 minutes on eight cores. The planted model fault reruns the model bench at every corner and sample, because the row it moves is judged there. Its reproduction on commit b1ce050, whose planted model fault runs all nine model runs to the end, took 305 CPU-minutes and 54 minutes. Nothing was cut in this step, and ci_cpu stays in signoff/pending. The cco_follow bench (25 CPU-minutes) and the calibrate bench's runs with two mismatch samples at ss_cold and ff_hot (about 45) then took the CI run of commit 4072988 to 358 CPU-minutes and 64 minutes on eight cores, with dc_transfer at 90 and its whole-converter clock at 3.1 to 3.2 s, where the same DC points cost 78 and 2.0 to 2.5 s in the run of 0bc308b. Run again alone on the idle machine, the tt deck of the first DC point took 266 s (1.94 s a clock), and 261 s with cco2 as before, so the rise in CI came from sharing the cores.
 
 ## CCO centres move when the bias filter opens
 
@@ -229,8 +229,8 @@ The model at -3 dBFS (model bench in the CI run of commit 0bc308b, three mismatc
 
 ## Planted model fault not caught
 
-The first fault planted for the model, the DAC's coupling leg drawn with 28 units in place of 14, was not caught in the CI run of commit 0bc308b. The model's trim search fed cco2 the calibration current with half the doubled coupling, 5.43 uA, and at ff_hot sample 2 cco2 stopped at code 16 with its output stuck at the supply, so that run gave no figure and the row could not be judged. The seven runs that finished gave loop_stability figures of 0.55 to 0.98 cycles, so the slip would not have failed every corner either. The planted fault is now feedforward_sign, the gates of the gm's two feedforward copies swapped, which inverts out2 without moving any calibration current. With it the model bench gave integrator_peak_cycles 1.007 and SNDR 13.3 dB at tt and 1.007 and 12.8 dB at ff_hot (signoff sim of a patched copy, nominal sample). The block run of the gm had refused an out2 of the wrong sign as a measurement error, which would have made the fault a crash and not a catch. It now reports the transconductance it measures, and the model follows it. The stop of cco2 at 5.43 uA and code 16 at ff_hot is listed in signoff/pending (cco2_input_range).
+The first fault planted for the model, the DAC's coupling leg drawn with 28 units in place of 14, was not caught in the CI run of commit 0bc308b. The model's trim search fed cco2 the calibration current with half the doubled coupling, 5.43 uA, and at ff_hot sample 2 cco2 stopped at code 16 with its output stuck at the supply, so that run gave no figure and the row could not be judged. The seven runs that finished gave loop_stability figures of 0.55 to 0.98 cycles, so the slip would not have failed every corner either. The planted fault is now feedforward_sign, the gates of the gm's two feedforward copies swapped, which inverts out2 without moving any calibration current. With it the model bench gave integrator_peak_cycles 1.007 and SNDR 13.3 dB at tt and 1.007 and 12.8 dB at ff_hot (signoff sim of a patched copy, nominal sample). The block run of the gm had refused an out2 of the wrong sign as a measurement error, which would have made the fault a crash and not a catch. It now reports the transconductance it measures, and the model follows it. The stop of cco2 at 5.43 uA and code 16 at ff_hot was its output comparator's (CCO2's output lost its edges at the loop's upper input currents, below).
 
 ## CCO2's output lost its edges at the loop's upper input currents
 
-The cco_follow bench (cco_follow runs of 2026-12-21 on commit 3331fce's cells, three mismatch samples at each corner) counted cco2_out's full-swing edges against the core's cycles over 1 to 8 uA into in. At every corner and sample cco2_out stopped at the supply from some level on: from 6 uA at code 31 at tt (28 MHz), from 6 uA at code 27, the calibrated code, at ss_cold sample 2 (20.5 MHz), and from 6 uA at code 16 and 4 uA at code 31 at ff_hot, with 34 to 207 edges lost in a run. The calibrate bench at ss_cold, mismatch sample 1, could not measure cco2 after calibration (24 output edges in 8.5 us). cco1_out followed its core everywhere. The comparator's tail was a fixed 0.5 uA copy of the centre reference, and twice the tail slews its output node, so co fell short of the first inverter's threshold once the core ran above about 20 MHz, while the core runs up to 47 MHz (code 31, 8 uA, ff_hot). Smaller mirror devices in the comparator (every pfet l=0.25, the nfet mirror w=1 l=0.5) changed nothing at ss_cold sample 2. A fixed 1 uA tail followed at ss_cold but left co's top at 0.99 V of 1.98 V at 47 MHz at ff_hot. The tail now adds to the fixed 0.5 uA a copy of the in current through 8 of the in diode's 63 fingers with their own resistor, so the comparator's slew follows the core's frequency. With it (signoff sim runs of 2026-12-21, schematic) neither output lost or added an edge at any level, code, corner or sample, the calibrate bench with mismatch samples 1 and 2 ended with CCO1 at -0.20 to +0.11% and CCO2 at +1.27 to +1.36% at ss_cold and at +0.25 to +1.21% and +1.02 to +1.25% at ff_hot, and the analog core's power at tt rose from 151.5 to 153.2 uW.
+The cco_follow bench (cco_follow runs of 2026-12-21 on commit 3331fce's cells, three mismatch samples at each corner) counted cco2_out's full-swing edges against the core's cycles over 1 to 8 uA into in. At every corner and sample cco2_out stopped at the supply from some level on: from 6 uA at code 31 at tt (28 MHz), from 6 uA at code 27, the calibrated code, at ss_cold sample 2 (20.5 MHz), and from 6 uA at code 16 and 4 uA at code 31 at ff_hot, with 34 to 207 edges lost in a run. The calibrate bench at ss_cold, mismatch sample 1, could not measure cco2 after calibration (24 output edges in 8.5 us). cco1_out followed its core everywhere. The comparator's tail was a fixed 0.5 uA copy of the centre reference, and twice the tail slews its output node, so co fell short of the first inverter's threshold once the core ran above about 20 MHz, while the core runs up to 47 MHz (code 31, 8 uA, ff_hot). Smaller mirror devices in the comparator (every pfet l=0.25, the nfet mirror w=1 l=0.5) changed nothing at ss_cold sample 2. A fixed 1 uA tail followed at ss_cold but left co's top at 0.99 V of 1.98 V at 47 MHz at ff_hot. The tail now adds to the fixed 0.5 uA a copy of the in current through 8 of the in diode's 63 fingers with their own resistor, so the comparator's slew follows the core's frequency. With it (signoff sim runs of 2026-12-21, schematic) neither output lost or added an edge at any level, code, corner or sample, the calibrate bench with mismatch samples 1 and 2 ended with CCO1 at -0.20 to +0.11% and CCO2 at +1.27 to +1.36% at ss_cold and at +0.25 to +1.21% and +1.02 to +1.25% at ff_hot, and the analog core's power at tt rose from 151.5 to 153.2 uW. The transistor loop's return from -150% of full scale (make overrange, tt), flagged in 20 of its last 24 clocks at zero before, was clear from its first clock at zero; the return from +150% was unchanged.
