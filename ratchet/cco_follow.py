@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratchet import cco_sweep, measure, model, runs, spice, trims
+from ratchet import cco_sweep, measure, model, runs, spice
 from ratchet.measure import MeasureError
 
 LEVELS_A = np.arange(1, 9) * 1e-6
@@ -92,25 +92,10 @@ def level_counts(columns, cco, vdd):
     return rows
 
 
-def calibrated_codes(folder, header, netlist, vdd):
-    """Both codes from the logic's search at the calibration currents, one short run a trial."""
-
-    def frequencies(trial):
-        place = Path(folder) / f"search_{trial[0]:02d}_{trial[1]:02d}"
-        place.mkdir(exist_ok=True)
-        span = model.span_for(0.6 * trims.TARGET_HZ, model.SEARCH_CYCLES)
-        spice.run(place.name, model.cco_deck(*trial, [(CALIBRATION_A[1], CALIBRATION_A[2], span, place / "point.txt")]),
-                  place, header, netlist)
-        point = model.read_point(place / "point.txt", vdd, model.SEARCH_CYCLES)
-        return point[1], point[2]
-
-    return tuple(trims.search(frequencies, 2))
-
-
 def main():
     header, netlist, folder = spice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    calibrated = calibrated_codes(folder, header, netlist, vdd)
+    calibrated, _, _ = model.search_codes(folder, header, netlist, vdd, CALIBRATION_A)
     print(f"calibrated codes: cco1 {calibrated[0]}, cco2 {calibrated[1]}")
     sets = [(0, 0), (16, 16), calibrated, (31, 31)]
     lost = {1: 0, 2: 0}

@@ -88,37 +88,48 @@ def calibration_currents(gm, dac):
             2: dac["stand2_a"] + gm["gm2_cal_a"] + 0.5 * sum(dac["unit2_a"]) + 0.5 * dac["cpl_a"]}
 
 
-def cco_runs(folder, header, netlist, vdd, currents, codes=None):
-    """The trim search at the calibration currents, unless codes are given, then each cco's cubic about them."""
-    cpu = []
+def run_points(folder, header, netlist, name, trim1, trim2, points):
+    """One deck of both ccos at their codes in its own folder, one transient per (in1, in2, span, file)
+    point; the folder and the CPU seconds."""
+    place = Path(folder) / name
+    place.mkdir(exist_ok=True)
+    finished = spice.run(name, cco_deck(trim1, trim2, [(a, b, s, place / f) for a, b, s, f in points]), place, header,
+                         netlist)
+    return place, finished.cpu_seconds
 
-    def run(name, trim1, trim2, points):
-        place = Path(folder) / name
-        place.mkdir(exist_ok=True)
-        cpu.append(spice.run(name, cco_deck(trim1, trim2, [(a, b, s, place / f) for a, b, s, f in points]),
-                             place, header, netlist).cpu_seconds)
-        return place
 
+def search_codes(folder, header, netlist, vdd, currents):
+    """The logic's trim search for both ccos at once at the given input currents, a short run a trial; the
+    codes, each trial's pair of frequencies and the CPU seconds."""
     searched = {}
     estimate = [0.6 * trims.TARGET_HZ]
+    cpu = []
 
     def frequencies(trial):
-        place = run(f"search_{trial[0]:02d}_{trial[1]:02d}", *trial,
-                    [(currents[1], currents[2], span_for(estimate[0], SEARCH_CYCLES), "point.txt")])
+        place, seconds = run_points(folder, header, netlist, f"search_{trial[0]:02d}_{trial[1]:02d}", *trial,
+                                    [(currents[1], currents[2], span_for(estimate[0], SEARCH_CYCLES), "point.txt")])
+        cpu.append(seconds)
         point = read_point(place / "point.txt", vdd, SEARCH_CYCLES)
         searched[trial] = (point[1], point[2])
         estimate[0] = 0.7 * min(min(pair) for pair in searched.values())
         return searched[trial]
 
+    codes = tuple(trims.search(frequencies, 2))
+    return codes, searched, sum(cpu)
+
+
+def cco_runs(folder, header, netlist, vdd, currents, codes=None):
+    """The trim search at the calibration currents, unless codes are given, then each cco's cubic about them."""
+    searched, cpu = {}, 0.0
     if codes is None:
-        codes = tuple(trims.search(frequencies, 2))
+        codes, searched, cpu = search_codes(folder, header, netlist, vdd, currents)
     centre = searched.get(tuple(codes), (0.75 * trims.TARGET_HZ,) * 2)
     span = span_for(0.85 * min(centre), CURVE_CYCLES)
     points = [(currents[1] + OFFSETS_A[1][index], currents[2] + OFFSETS_A[2][index], span, f"curve_{index}.txt")
               for index in range(len(OFFSETS_A[1]))]
-    place = run(f"curve_{codes[0]:02d}_{codes[1]:02d}", *codes, points)
+    place, seconds = run_points(folder, header, netlist, f"curve_{codes[0]:02d}_{codes[1]:02d}", *codes, points)
     read = [read_point(place / f"curve_{index}.txt", vdd, CURVE_CYCLES) for index in range(len(points))]
-    found = {"codes": tuple(codes), "cpu_seconds": sum(cpu)}
+    found = {"codes": tuple(codes), "cpu_seconds": cpu + seconds}
     for cco in (1, 2):
         found[cco] = cubic_about(OFFSETS_A[cco], [point[cco] for point in read])
         found[cco]["i0"] = currents[cco]
