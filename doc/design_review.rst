@@ -295,3 +295,8 @@ Findings filed after the landings
      - blocking
      - cco2's comparator tail adds a copy of the in current.
      - cco_follow rows cco1_output_follows, cco2_output_follows; calibrate sample rows
+   * - 2
+     - gm input-referred noise reaches 41.7 uVrms (tt) and 44.1 uVrms (ss) at 105 C.
+     - serious
+     - None kept. Four attempts cost the third harmonic or over a tenth of the power.
+     - row gm_noise at -40, 27 and 105 C

@@ -234,3 +234,21 @@ The first fault planted for the model, the DAC's coupling leg drawn with 28 unit
 ## CCO2's output lost its edges at the loop's upper input currents
 
 The cco_follow bench (cco_follow runs of 2026-12-21 on commit 3331fce's cells, three mismatch samples at each corner) counted cco2_out's full-swing edges against the core's cycles over 1 to 8 uA into in. At every corner and sample cco2_out stopped at the supply from some level on: from 6 uA at code 31 at tt (28 MHz), from 6 uA at code 27, the calibrated code, at ss_cold sample 2 (20.5 MHz), and from 6 uA at code 16 and 4 uA at code 31 at ff_hot, with 34 to 207 edges lost in a run. The calibrate bench at ss_cold, mismatch sample 1, could not measure cco2 after calibration (24 output edges in 8.5 us). cco1_out followed its core everywhere. The comparator's tail was a fixed 0.5 uA copy of the centre reference, and twice the tail slews its output node, so co fell short of the first inverter's threshold once the core ran above about 20 MHz, while the core runs up to 47 MHz (code 31, 8 uA, ff_hot). Smaller mirror devices in the comparator (every pfet l=0.25, the nfet mirror w=1 l=0.5) changed nothing at ss_cold sample 2. A fixed 1 uA tail followed at ss_cold but left co's top at 0.99 V of 1.98 V at 47 MHz at ff_hot. The tail now adds to the fixed 0.5 uA a copy of the in current through 8 of the in diode's 63 fingers with their own resistor, so the comparator's slew follows the core's frequency. With it (signoff sim runs of 2026-12-21, schematic) neither output lost or added an edge at any level, code, corner or sample, the calibrate bench with mismatch samples 1 and 2 ended with CCO1 at -0.20 to +0.11% and CCO2 at +1.27 to +1.36% at ss_cold and at +0.25 to +1.21% and +1.02 to +1.25% at ff_hot, and the analog core's power at tt rose from 151.5 to 153.2 uW. The transistor loop's return from -150% of full scale (make overrange, tt), flagged in 20 of its last 24 clocks at zero before, was clear from its first clock at zero; the return from +150% was unchanged.
+
+## gm noise above 40 uVrms at 105 C
+
+The locked gm_noise row runs each corner at -40, 27 and 105 C. At 105 C the gm_noise bench (CI run of commit 4072988, schematic, .noise) gave 41.7 uVrms with typical transistors and 44.1 uVrms with slow transistors and high-resistance passives, against 40. Thermal noise rises with temperature, and the degeneration's resistance rises with the passives and with temperature, which lowers the transconductance that the noise is referred through. A .noise run of the same deck at ss, 1.62 V and 105 C with each source's share printed put 38% of the noise power in the fold sinks and their degeneration, 17% in the tails, 23% in the out1 flip, 12% in the out1 copies, 5% in the diodes' degeneration and 3% in the pair's.
+
+Every source is a weak-inversion device over a resistor, so its noise power goes as its current over its degeneration drop, and each drop already takes the room that the 0.2 to 0.7 V input, the 0.45 to 1.0 V CCO node and the 1.62 V supply leave. The sinks are 53 mV above saturation at ff_hot, the tails 99 mV at ss_cold and the out1 flip 58 to 86 mV at ff_hot and tt. The out1 stage's share is set by the out1 transconductance and full scale, whatever the split between the pair and the copies. In the pair and its tails and sinks the noise power goes as their current over the square of the transconductance, while the third harmonic of the pair's own current (-75 dB at tt, which sets the gm's figure) goes as the cube of the transconductance over the current. With the third harmonic held, the front end's noise power falls only as the inverse of its current, and 40 uVrms at ss and 105 C would take about half as much front-end current again, some 15 uA or 27 uW.
+
+Attempts, each a variant of the gm run through the gm_noise, gm_dc and gm_hd3 decks at the locked corners (schematic, 2026-12-21), with noise at 105 C, the gm's supply at tt and the third harmonic at its worst load level:
+
+| Attempt | Noise at 105 C, ss / tt, uVrms | gm supply, uA | HD3, tt / ss_cold / ff_hot, dB | Headroom, tt / ss_cold / ff_hot, mV |
+|---|---|---|---|---|
+| kept design | 44.1 / 41.7 | 35.2 | -70.9 / -79.9 / -67.0 | 85.7 / 85.9 / 52.7 |
+| 1. the out1 flip's diode twice as wide, fed by a copy of twice the current | 42.1 / 39.9 | 36.7 | -70.2 / -81.3 / -66.4 | 83.5 / 85.6 / 52.7 |
+| 2. pair degeneration 0.79 times and 72 diode units, so k1 = 1/3, branch at 4.8 uA | 39.6 / 37.5 | 36.1 | -66.9 / -74.6 / -63.9 | 98.3 / 88.3 / 53.8 |
+| 3. attempts 1 and 2 with the tails and the branch 1.26 times | 38.7 / 36.6 | 40.8 | -68.4 / -86.8 / -65.0 | 93.3 / 87.9 / 53.7 |
+| 4. attempt 1 with the fold level 60 mV higher and the sinks' degeneration 1.6 times | 39.6 / 37.6 | 39.0 | -69.7 / -80.4 / -63.5 | 63.8 / -0.5 / 37.4 |
+
+Attempts 2 and 3 reach 40 uVrms by raising the third harmonic at ff_hot by 2 to 3 dB (26 to 43% in amplitude), and attempt 4 also leaves the fold cascodes out of saturation at ss_cold. With attempt 2 the model bench (signoff sim at tt and ff_hot, three mismatch samples each) gave an SNDR of 63.3 to 64.8 dB at tt and 62.6 to 64.3 dB at ff_hot, against 63.7 to 65.4 dB and 64.2 to 64.5 dB in the CI run of commit 4072988. On attempt 1, a fold level 60 mV higher with the sinks unchanged took 2.3 dB from the third harmonic at ff_hot, because the pair's drains come closer to its sources at the low input. A search of 41 variants over the flip ratio, the diode count with the pair degeneration, the tail and branch currents and the pair and flip widths found none below 40 uVrms at ss and 105 C with its worst third harmonic within 0.8 dB of -67.0 dB (a tenth in amplitude) and at least 50 mV of headroom. The nearest gave 40.06 uVrms and -66.8 dB at 46.4 uA, 20 uW above the kept design and more than a tenth of the converter's power. Each fix trades the third harmonic, which sets the SNDR with the CCO1 node noise, or the power, both of which already miss, so the design is kept and gm_noise stays unmet at 44.1 uVrms.
