@@ -67,7 +67,7 @@ The loop coefficients after trim, from the block benches of the CI run of commit
 
 ### CPU
 
-The whole `bash .ci/run` of commit 0822001, the only work on the machine, took 204 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 37 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take at least 102 minutes against CI's limit of 120. The whole converter cost 1.2 to 1.5 s of CPU a clock at 0.5 ns steps in the loop, calibrate and dc_transfer benches (seconds_per_clock, 1.36 to 1.42 s in dc_transfer), under the 3 s target. By the same sums as the table below, dc_transfer took 71 CPU-minutes, calibrate 42, the model bench 33, loop 27 and cco_follow 16. The table is the run of commit 4072988, which took 358 CPU-minutes and 64 minutes with 3.1 to 3.2 s a clock in dc_transfer, while the tt deck of its first DC point, run again alone on the idle machine, took 1.94 s a clock, so a run's CPU time grows with the machine's other load. The runs of 0bc308b and b1ce050 took 266 and 305 CPU-minutes, and the cco_follow bench and the calibrate bench's four mismatch-sample runs added about 70 of the difference to 4072988.
+The whole `bash .ci/run` of commit 0822001, the only work on the machine, took 204 CPU-minutes (user plus system of every process and thread, from /usr/bin/time) and 37 minutes on eight cores. That is over the budget of 160 CPU-minutes for the whole of CI, and on two cores it would take at least 102 minutes against CI's limit of 120. The whole converter cost 1.2 to 1.5 s of CPU a clock at 0.5 ns steps in the loop and calibrate benches and 1.36 to 1.42 s in dc_transfer (seconds_per_clock), under the 3 s target. By the same sums as the table below, dc_transfer took 71 CPU-minutes, calibrate 42, the model bench 33, loop 27 and cco_follow 16. The table is the run of commit 4072988, which took 358 CPU-minutes and 64 minutes with 3.1 to 3.2 s a clock in dc_transfer, while the tt deck of its first DC point, run again alone on the idle machine, took 1.94 s a clock. The runs of 0bc308b and b1ce050 took 266 and 305 CPU-minutes, and the cco_follow bench and the calibrate bench's four mismatch-sample runs added about 70 of the difference to 4072988.
 
 | Bench | Runs | CPU, minutes (run of 4072988) |
 |---|---|---|
