@@ -30,7 +30,7 @@ Every figure below is from the schematic with estimated wire loads, or from the 
 | power, 64 clocks after cal_done | at most 150 uW | 153.2 | | | not met | calibrate |
 | logic_power, routed logic after calibration, reported | | 73.2 | | | reported | flow |
 | power_with_logic_uw (goal), power plus logic_power | at most 150 uW | 226.4 | | | not met | calibrate, flow |
-| cco_startup, both CCOs within 2% of settled | at most 20 us | 11.9 | 12.9 | 12.2 | met | startup |
+| cco_startup, both CCOs within 2% of settled. The start-up figure covers the CCOs alone. After a supply ramp the gm's bias settles much later, and the code follows the input only once it has. | at most 20 us | 11.9 | 12.9 | 12.2 | met | startup |
 | trim_range | at least 40% | 33.7 to 33.9 | 34.4 to 34.6 | 33.1 to 33.3 | out of reach | trim |
 | trim_step | at most 2.5% | 2.54 to 2.66 | 2.74 to 2.82 | 2.59 to 2.64 | not met | trim |
 | cco1_linearity, after trim over ±50% of the input range | at most 2.5% span | 0.52 | 0.57 | 0.44 | met | cco_sweep |

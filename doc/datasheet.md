@@ -34,6 +34,8 @@ The mean code is 4 + 3.2 V^-1 x (v(inp) - v(inn)) for an ideal converter, so ful
 
 With rst_n high, the logic holds the bias filters' bypass closed for 32 clocks and then opens it. A rising edge of cal_start then starts one calibration (an edge that comes earlier waits for the bypass to open). During calibration the gm inputs are shorted, two DAC units stay on while rotating, the coupling is held at half and the bypass is closed again. Both CCOs are counted over 32 clocks for each of the five trim bits, and both 5-bit trims are found at once by binary search from code 16. A bit is kept while its count is at most 128 plus half a trim step, so the search ends on the code nearest 16.384 MHz. cal_done rises 194 clocks after cal_start, and the bypass opens again 5 clocks later.
 
+The start-up figure covers the CCOs alone. After a supply ramp the gm's bias settles much later, and the code follows the input only once it has. The trims hold at the temperature and supply at which the calibration ran, and a change of either needs a new calibration (a rising edge of cal_start).
+
 ## Over-range
 
 A slip of the first integrator, seen as a jump of two states in the sampled divide-by-four ring, raises overrange. While it is high the code is held at 2 when CCO1 ran fast (a low input) or at 6, and the DAC follows the live code. The flag falls after 16 clocks without a slip. On the model (logic testbench) a step to ±150% of full scale raises it within 9 clocks, and after the return to zero it falls within 11 clocks and the code follows the input again. The transistor loop at tt (`make overrange`, schematic, trims as pins, 2026-12-21 on the cells of commit 4072988) raised it within 7 clocks with the code at its rail. After -150% the flag was clear from the first clock back at zero, but after +150% the loop slipped again and had not settled 48 clocks later (signoff/pending, overrange_recovery).
@@ -56,7 +58,7 @@ At 1.62 to 1.98 V and -40 to 105 C, with iref at 1 uA and the clock at 4.096 MHz
 | CCO1 frequency after calibration, mismatch | ss_cold and ff_hot, mismatch samples 1 and 2 | -0.20 | | 1.21 | % | calibrate | schematic with the logic |
 | CCO2 frequency after calibration, mismatch | ss_cold and ff_hot, mismatch samples 1 and 2 | 1.02 | | 1.36 | % | calibrate | schematic with the logic |
 | calibration time | cal_start to cal_done | 194 | 194 | 194 | clocks | calibrate | schematic with the logic |
-| start-up | supply ramp to both CCOs within 2% of settled | 11.9 | 11.9 | 12.9 | us | startup | schematic |
+| start-up | supply ramp to both CCOs within 2% of settled; the CCOs alone, the gm's bias settles much later (Calibration) | 11.9 | 11.9 | 12.9 | us | startup | schematic |
 | supply power, analog core | 1.8 V, 27 C, after calibration | | 153.2 | | uW | calibrate | schematic |
 | supply power, logic | tt_025C_1v80, after calibration | | 73.2 | | uW | flow | routed and extracted |
 | gm input-referred noise | 100 Hz to 16 kHz, each corner at -40, 27 and 105 C | 30.3 | 32.5 to 41.7 | 44.1 | uVrms | gm_noise | schematic, .noise |
