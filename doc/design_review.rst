@@ -298,5 +298,5 @@ Findings filed after the landings
    * - 2
      - gm input-referred noise reaches 41.7 uVrms (tt) and 44.1 uVrms (ss) at 105 C.
      - serious
-     - None kept. Four attempts cost the third harmonic or over a tenth of the power.
+     - None kept. Four attempts and a search of 41 variants found none under 40 uVrms without a worse third harmonic or over a tenth more power.
      - row gm_noise at -40, 27 and 105 C

@@ -181,7 +181,7 @@ The CI reproduction of 2026-12-20 (commit 0617c4e) took 236 CPU-minutes against 
 
 Two more were tried and not kept. Running the DC levels one after another in one deck saves the reset and bias hold at every level but the first, but the first integrator was still settling 10 clocks after the step to +0.25 V (XOR duty 0.73), and that level's sinc2 mean moved by 0.017 code against its own run. reltol at 3e-3 took a fifth off each clock and left a 20-clock run's codes unchanged, but over a whole DC point it moved the +0.25 V mean by 0.05 code and the gain error from 0.98 to 4.3%. With the current and charge of each block set by millivolts on degenerated gates, the default tolerance is kept. The trim bench over 5 periods instead of 10 saved 17% and moved the steps by up to 0.05%, so it was not kept either. The signoff run after the cell revisions of 2026-12-21 still took 234 CPU-minutes, because the converter benches had grown from 125 to 162 CPU-minutes. The DAC's NOR-pair drivers accounted for 17% of a converter clock and were taken out again (DAC charge error at ff_hot). The CI reproduction of the next commit (fd1e13c) took 181 CPU-minutes and 24 minutes on eight cores, with the converter at 2.0 to 2.5 s a clock, and ci_cpu stays in signoff/pending.
 
-The model bench (nine runs, 32 CPU-minutes), the model's block runs and DC points inside dc_transfer, the flow (4 CPU-minutes), the logic testbench around the model and two more planted faults then took the CI run of commit 0bc308b to 266 CPU-minutes and 44 minutes on eight cores. The planted model fault reruns the model bench at every corner and sample, because the row it moves is judged there. Its reproduction on commit b1ce050, whose planted model fault runs all nine model runs to the end, took 305 CPU-minutes and 54 minutes. Nothing was cut in this step, and ci_cpu stays in signoff/pending. The cco_follow bench (25 CPU-minutes) and the calibrate bench's runs with two mismatch samples at ss_cold and ff_hot (about 45) then took the CI run of commit 4072988 to 358 CPU-minutes and 64 minutes on eight cores, with dc_transfer at 90 and its whole-converter clock at 3.1 to 3.2 s, where the same DC points cost 78 and 2.0 to 2.5 s in the run of 0bc308b. Run again alone on the idle machine, the tt deck of the first DC point took 266 s (1.94 s a clock), and 261 s with cco2 as before, so the rise in CI came from sharing the cores. The CI reproduction on commit 0822001, the only work on the machine, took 204 CPU-minutes with every figure the same and the converter under its 3 s a clock (README, CPU), and ci_cpu stays in signoff/pending.
+The model bench (nine runs, 32 CPU-minutes), the model's block runs and DC points inside dc_transfer, the flow (4 CPU-minutes), the logic testbench around the model and two more planted faults then took the CI run of commit 0bc308b to 266 CPU-minutes and 44 minutes on eight cores. The planted model fault reruns the model bench at every corner and sample, because the row it moves is judged there. Its reproduction on commit b1ce050, whose planted model fault runs all nine model runs to the end, took 305 CPU-minutes and 54 minutes. Nothing was cut in this step, and ci_cpu stays in signoff/pending. The cco_follow bench (25 CPU-minutes) and the calibrate bench's runs with two mismatch samples at ss_cold and ff_hot (about 45) then took the CI run of commit 4072988 to 358 CPU-minutes and 64 minutes on eight cores, with dc_transfer at 90 and its whole-converter clock at 3.1 to 3.2 s, where the same DC points cost 78 and 2.0 to 2.5 s in the run of 0bc308b. Run again alone on the idle machine, the tt deck of the first DC point took 266 s (1.94 s a clock), and 261 s with cco2 as before, so the rise in CI came from sharing the cores. The CI reproduction on commit 0822001, the only work on the machine, took 204 CPU-minutes with every figure the same and the converter under its 3 s a clock (README, CPU).
 
 ## CCO centres move when the bias filter opens
 
